@@ -1,0 +1,11 @@
+* kit buffers between the stimulus sources and the macro's logic pins
+xbuffer_fire fire_source 0 0 vlogic vlogic fire sky130_fd_sc_hd__buf_2
+xbuffer_pol pol_source 0 0 vlogic vlogic pol sky130_fd_sc_hd__buf_2
+xbuffer_bias bias_source 0 0 vlogic vlogic bias_en sky130_fd_sc_hd__buf_2
+xbuffer_hold hold_source 0 0 vlogic vlogic hold sky130_fd_sc_hd__buf_2
+xbuffer_code0 code0_source 0 0 vlogic vlogic code0 sky130_fd_sc_hd__buf_2
+xbuffer_code1 code1_source 0 0 vlogic vlogic code1 sky130_fd_sc_hd__buf_2
+
+* nominal width code 1
+vcode0 code0_source 0 {vdd}
+vcode1 code1_source 0 0

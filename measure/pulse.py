@@ -1,0 +1,114 @@
+"""Width, peak, Gaussian fit and balance of the single pulses at the antenna."""
+
+import dataclasses
+import os
+import sys
+
+import numpy as np
+from scipy import optimize
+
+from . import waveform
+
+FIT_SPAN = 1e-9
+FLOOR = 1e-3
+
+
+@dataclasses.dataclass
+class Pulse:
+    peak: float
+    peak_time: float
+    width: float
+    fit: float
+
+
+def _half_crossing(time, excursion, index, step, half):
+    """Walk from the peak to the first sample at or below half amplitude, and interpolate."""
+    other = index
+    while 0 <= other + step < len(excursion) and excursion[other] > half:
+        other += step
+    if excursion[other] > half:
+        raise waveform.WaveformError("the pulse does not fall to half amplitude inside the window")
+    inner = other - step
+    fraction = (excursion[inner] - half) / (excursion[inner] - excursion[other])
+    return time[inner] + fraction * (time[other] - time[inner])
+
+
+def gaussian(time, amplitude, centre, sigma):
+    return amplitude * np.exp(-0.5 * ((time - centre) / sigma) ** 2)
+
+
+def fit_correlation(time, excursion, centre, width):
+    """Normalised correlation between the waveform and its least-squares Gaussian."""
+    sigma = max(width, 1e-12) / 2.3548
+    try:
+        found, _ = optimize.curve_fit(gaussian, time, excursion, p0=[excursion.max(), centre, sigma], maxfev=5000)
+    except RuntimeError as error:
+        raise waveform.WaveformError(f"Gaussian fit failed: {error}") from None
+    model = gaussian(time, *found)
+    norm = np.sqrt(np.sum(excursion ** 2) * np.sum(model ** 2))
+    if norm == 0:
+        raise waveform.WaveformError("flat waveform, no correlation")
+    return float(np.sum(excursion * model) / norm)
+
+
+def measure(time, values, start, stop, sign, baseline_span=1e-9):
+    """The pulse of the given sign (+1 or -1) between start and stop, against the mean level just before start."""
+    if sign not in (1, -1):
+        raise ValueError("sign is +1 or -1")
+    waveform.covers(time, start - baseline_span, stop)
+    _, before = waveform.window(time, values, start - baseline_span, start)
+    baseline = float(np.mean(before))
+    inside_time, inside = waveform.window(time, values, start, stop)
+    excursion = sign * (inside - baseline)
+    index = int(np.argmax(excursion))
+    peak = float(excursion[index])
+    if peak < FLOOR:
+        # no pulse of this sign: report it so that every row of the pulse fails, not the measurement
+        return Pulse(max(peak, 0.0), float(inside_time[index]), 0.0, 0.0)
+    half = peak / 2
+    width = _half_crossing(inside_time, excursion, index, 1, half) - _half_crossing(inside_time, excursion, index, -1, half)
+    peak_time = float(inside_time[index])
+    fit_time, fit_values = waveform.window(time, sign * (values - baseline), peak_time - FIT_SPAN, peak_time + FIT_SPAN)
+    return Pulse(peak, peak_time, float(width), fit_correlation(fit_time, fit_values, peak_time, width))
+
+
+def balance_pct(positive, negative):
+    """Difference of the two peak magnitudes over the smaller one."""
+    smaller = min(positive, negative)
+    if smaller <= 0:
+        raise waveform.WaveformError("a pulse has no peak, so balance is undefined")
+    return 100.0 * abs(positive - negative) / smaller
+
+
+def report(path, positive_start, negative_start, span, out_target, out_tolerance):
+    """Print the figures of a bench that ran one positive and one negative symbol."""
+    table = waveform.read(path, ["v(ant)", "v(out)"])
+    time = table["time"]
+    out_start = float(table["v(out)"][0])
+    waveform.emit("out_start_v", out_start)
+    if abs(out_start - out_target) > out_tolerance:
+        raise waveform.WaveformError(f"OUT starts at {out_start:.4g} V, not within {out_tolerance:.3g} V of {out_target:.4g} V")
+    positive = measure(time, table["v(ant)"], positive_start, positive_start + span, 1)
+    negative = measure(time, table["v(ant)"], negative_start, negative_start + span, -1)
+    for name, pulse in (("pos", positive), ("neg", negative)):
+        waveform.emit(f"width_{name}_ps", pulse.width * 1e12)
+        waveform.emit(f"peak_{name}_mv", pulse.peak * 1e3)
+        waveform.emit(f"fit_{name}", pulse.fit)
+    waveform.emit("peak_balance_pct", balance_pct(positive.peak, negative.peak))
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    settings = dict(line.split("=", 1) for line in open(os.path.join(folder, "pulse_times.txt")).read().split())
+    offset = float(settings["offset"])
+    report(os.path.join(folder, "pulse.txt"), float(settings["positive"]), float(settings["negative"]), float(settings["span"]),
+           vdd / 2 + offset, 0.05 * vdd / 2)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (waveform.WaveformError, OSError, KeyError, ValueError) as error:
+        print(f"Error: pulse measurement failed: {error}")
+        sys.exit(1)

@@ -1,0 +1,27 @@
+* tx_shaper_n: negative pulse shaper
+.subckt tx_shaper_n VDD VSS PLS_NB HOLD GN
+
+* hold input pair
+xmh1n hold_b HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum load on HOLD
+xmh1p hold_b HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum load on HOLD, L 0.18 for leakage
+xmh2n clamp_g hold_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the clamp gate
+xmh2p clamp_g hold_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the clamp gate
+
+* switch, resistor and diode
+xmsw sw PLS_NB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.18 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ narrow so its drop tracks the pfet; L 0.18 because it sees VDD at idle
+xr sw GN VSS sky130_fd_pr__res_high_po w=2 l=3.9 $ about 0.77 mA into the diode at tt
+xmd GN GN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of the output NMOS, same L
+
+* speed-up capacitor
+xcs GN sw sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF; more narrows the pulse at ss_cold below 150 ps
+
+* clamp
+xmcl GN clamp_g VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds GN against leakage only
+
+* wire loads
+cw_gn GN VSS 10f $ estimated wire load
+cw_sw sw VSS 2f $ estimated wire load
+cw_hold_b hold_b VSS 1f $ estimated wire load
+cw_clamp_g clamp_g VSS 1f $ estimated wire load
+
+.ends tx_shaper_n
