@@ -45,10 +45,8 @@ def main():
     names = ["i(vsense_vdd)", "i(vsense_ibias)", "i(vsense_couple)", "v(out)"] + [f"i(vsense_{block})" for block in BLOCKS]
     table = waveform.read(os.path.join(folder, "energy.txt"), names)
     time = table["time"]
-    out_start = float(table["v(out)"][0])
-    waveform.emit("out_start_v", out_start)
-    if abs(out_start - vdd / 2) > 0.05 * vdd / 2:
-        raise waveform.WaveformError(f"OUT starts at {out_start:.4g} V, not within 5% of VDD/2")
+    if not waveform.out_start_ok(float(table["v(out)"][0]), vdd / 2, vdd):
+        return
 
     # sense sources carry current from the supply into the macro
     supply = table["i(vsense_vdd)"]

@@ -80,14 +80,12 @@ def balance_pct(positive, negative):
     return 100.0 * abs(positive - negative) / smaller
 
 
-def report(path, positive_start, negative_start, span, out_target, out_tolerance):
+def report(path, positive_start, negative_start, span, out_target, vdd):
     """Print the figures of a bench that ran one positive and one negative symbol."""
     table = waveform.read(path, ["v(ant)", "v(out)"])
     time = table["time"]
-    out_start = float(table["v(out)"][0])
-    waveform.emit("out_start_v", out_start)
-    if abs(out_start - out_target) > out_tolerance:
-        raise waveform.WaveformError(f"OUT starts at {out_start:.4g} V, not within {out_tolerance:.3g} V of {out_target:.4g} V")
+    if not waveform.out_start_ok(float(table["v(out)"][0]), out_target, vdd):
+        return
     positive = measure(time, table["v(ant)"], positive_start, positive_start + span, 1)
     negative = measure(time, table["v(ant)"], negative_start, negative_start + span, -1)
     for name, pulse in (("pos", positive), ("neg", negative)):
@@ -103,7 +101,7 @@ def main():
     settings = dict(line.split("=", 1) for line in open(os.path.join(folder, "pulse_times.txt")).read().split())
     offset = float(settings["offset"])
     report(os.path.join(folder, "pulse.txt"), float(settings["positive"]), float(settings["negative"]), float(settings["span"]),
-           vdd / 2 + offset, 0.05 * vdd / 2)
+           vdd / 2 + offset, vdd)
 
 
 if __name__ == "__main__":

@@ -58,3 +58,17 @@ def emit(name, value):
     if not math.isfinite(value):
         raise WaveformError(f"{name} is not finite")
     print(f"{name} = {value:.6g}")
+
+
+def out_start_ok(out_start, target, vdd):
+    """Print how far OUT starts from where the bench meant it, as a share of VDD/2, and whether it is within 5%.
+
+    A bench whose operating point failed starts with the coupling capacitor near 0 V, so it must
+    measure nothing: its own figures are then left unprinted, and their rows fail."""
+    error = 100.0 * abs(out_start - target) / (vdd / 2)
+    emit("out_start_v", out_start)
+    emit("out_start_error_pct", error)
+    if error > 5.0:
+        print(f"OUT starts at {out_start:.4g} V, not within 5% of VDD/2 from {target:.4g} V, so nothing is measured")
+        return False
+    return True

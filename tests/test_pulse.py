@@ -71,10 +71,19 @@ def test_report_checks_out_start(tmp_path, capsys):
     path = tmp_path / "pulse.txt"
     lines = [f"{t:.6e} {a:.6e} {out:.6e}" for t, a, out in zip(time, positive + negative, np.full(len(time), 0.9))]
     path.write_text("time v(ant) v(out)\n" + "\n".join(lines) + "\n")
-    pulse.report(path, 10e-9, 60e-9, 3e-9, 0.9, 0.045)
+    pulse.report(path, 10e-9, 60e-9, 3e-9, 0.9, 1.8)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(printed["peak_pos_mv"]) == pytest.approx(90, rel=0.01)
     assert float(printed["peak_neg_mv"]) == pytest.approx(80, rel=0.01)
     assert float(printed["peak_balance_pct"]) == pytest.approx(12.5, rel=0.01)
-    with pytest.raises(waveform.WaveformError):
-        pulse.report(path, 10e-9, 60e-9, 3e-9, 0.0, 0.045)
+    pulse.report(path, 10e-9, 60e-9, 3e-9, 0.0, 1.8)
+    printed = capsys.readouterr().out
+    assert "out_start_error_pct = 100" in printed
+    assert "peak_pos_mv" not in printed
+
+
+def test_out_start_limit(capsys):
+    assert waveform.out_start_ok(0.92, 0.9, 1.8)
+    assert not waveform.out_start_ok(0.96, 0.9, 1.8)
+    assert not waveform.out_start_ok(0.84, 0.9, 1.8)
+    assert not waveform.out_start_ok(0.0, 0.9, 1.8)
