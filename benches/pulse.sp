@@ -3,15 +3,18 @@
 .include bench_network.inc
 .include logic_buffers.inc
 .include pulse_symbols.inc
+.include divider_replica.inc
 .include ../spice/ustpulse_tx.spice
 xdut vdd 0 ibias bias_en fire pol hold code0 code1 out ustpulse_tx
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ant) v(out)
+save v(ant) v(out) i(vsense_replica) v(replica_vdd) v(replica_out) v(sheet)
 tran 10p 110n 0 20p
 wrdata pulse.txt v(ant) v(out)
-echo "positive=30.1e-9 negative=80.1e-9 span=3e-9 offset=0" > pulse_times.txt
+.include settled_offset.inc
+echo "positive=30.1e-9 negative=80.1e-9 span=3e-9 positive_end=70e-9 negative_end=110e-9 offset=0 coupling=$&coupling" > pulse_times.txt
 .endc
 .end

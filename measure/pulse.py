@@ -7,10 +7,12 @@ import sys
 import numpy as np
 from scipy import optimize
 
-from . import waveform
+from . import supply, waveform
 
 FIT_SPAN = 1e-9
 FLOOR = 1e-3
+PAIR_RATE = 0.5e6
+LEVEL_SPAN = 1e-9
 
 
 @dataclasses.dataclass
@@ -80,12 +82,25 @@ def balance_pct(positive, negative):
     return 100.0 * abs(positive - negative) / smaller
 
 
+def capacitor_step(time, voltage, start, stop, span=LEVEL_SPAN):
+    """Change of a capacitor voltage from the mean over span before start to the mean over span before stop."""
+    waveform.covers(time, start - span, stop)
+    _, before = waveform.window(time, voltage, start - span, start)
+    _, after = waveform.window(time, voltage, stop - span, stop)
+    return float(np.mean(after) - np.mean(before))
+
+
+def settled_offset(pair_charge, thevenin, rate=PAIR_RATE):
+    """Level at which the divider returns the net charge of one pulse pair per period."""
+    return abs(pair_charge) * rate * thevenin
+
+
 def report(path, positive_start, negative_start, span, out_target, vdd):
-    """Print the figures of a bench that ran one positive and one negative symbol."""
+    """Print the figures of a bench that ran one positive and one negative symbol, and return its table."""
     table = waveform.read(path, ["v(ant)", "v(out)"])
     time = table["time"]
     if not waveform.out_start_ok(float(table["v(out)"][0]), out_target, vdd):
-        return
+        return None
     positive = measure(time, table["v(ant)"], positive_start, positive_start + span, 1)
     negative = measure(time, table["v(ant)"], negative_start, negative_start + span, -1)
     for name, pulse in (("pos", positive), ("neg", negative)):
@@ -93,15 +108,47 @@ def report(path, positive_start, negative_start, span, out_target, vdd):
         waveform.emit(f"peak_{name}_mv", pulse.peak * 1e3)
         waveform.emit(f"fit_{name}", pulse.fit)
     waveform.emit("peak_balance_pct", balance_pct(positive.peak, negative.peak))
+    return table
+
+
+def report_offset(table, settings, divider, temp, first_order):
+    """Print the charge that each pulse leaves on the coupling capacitor, and the offset that the pair settles to."""
+    time = table["time"]
+    across = table["v(out)"] - table["v(ant)"]
+    capacitance = settings["coupling"]
+    if capacitance <= 0:
+        raise waveform.WaveformError(f"coupling capacitance {capacitance:.4g} F")
+    charges = {}
+    for name, start, stop in (("pos", settings["positive"], settings["positive_end"]),
+                              ("neg", settings["negative"], settings["negative_end"])):
+        charges[name] = capacitance * capacitor_step(time, across, start, stop)
+        waveform.emit(f"charge_{name}_pc", charges[name] * 1e12)
+    pair = charges["pos"] + charges["neg"]
+    thevenin = supply.divider_thevenin(divider["v(replica_vdd)"], divider["i(vsense_replica)"], temp, first_order)
+    waveform.emit("pair_charge_pc", pair * 1e12)
+    waveform.emit("divider_thevenin_mohm", thevenin * 1e-6)
+    waveform.emit("settled_offset_mv", settled_offset(pair, thevenin) * 1e3)
+
+
+def read_replica(folder, vdd):
+    """Current and supply of the replica divider, after checking that its midpoint sits at half its supply."""
+    table = waveform.read(os.path.join(folder, "divider.txt"), ["i(vsense_replica)", "v(replica_vdd)", "v(replica_out)"], min_rows=1)
+    values = {name: float(column[-1]) for name, column in table.items()}
+    if abs(values["v(replica_out)"] - values["v(replica_vdd)"] / 2) > 0.05 * vdd / 2:
+        raise waveform.WaveformError(f"replica divider midpoint at {values['v(replica_out)']:.4g} V from {values['v(replica_vdd)']:.4g} V")
+    return values
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    settings = dict(line.split("=", 1) for line in open(os.path.join(folder, "pulse_times.txt")).read().split())
-    offset = float(settings["offset"])
-    report(os.path.join(folder, "pulse.txt"), float(settings["positive"]), float(settings["negative"]), float(settings["span"]),
-           vdd / 2 + offset, vdd)
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    settings = waveform.settings(os.path.join(folder, "pulse_times.txt"),
+                                 ["positive", "negative", "span", "offset", "positive_end", "negative_end", "coupling"])
+    table = report(os.path.join(folder, "pulse.txt"), settings["positive"], settings["negative"], settings["span"],
+                   vdd / 2 + settings["offset"], vdd)
+    if table is not None:
+        report_offset(table, settings, read_replica(folder, vdd), temp, supply.read_tc1(folder))
 
 
 if __name__ == "__main__":

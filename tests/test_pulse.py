@@ -87,3 +87,99 @@ def test_out_start_limit(capsys):
     assert not waveform.out_start_ok(0.96, 0.9, 1.8)
     assert not waveform.out_start_ok(0.84, 0.9, 1.8)
     assert not waveform.out_start_ok(0.0, 0.9, 1.8)
+
+
+def test_capacitor_step():
+    time = np.linspace(0, 100e-9, 10001)
+    voltage = 0.9 + 1e-3 * (time > 31e-9) - 0.5e-3 * (time > 81e-9)
+    assert pulse.capacitor_step(time, voltage, 30e-9, 70e-9) == pytest.approx(1e-3)
+    assert pulse.capacitor_step(time, voltage, 80e-9, 100e-9) == pytest.approx(-0.5e-3)
+    assert pulse.capacitor_step(time, voltage, 30e-9, 100e-9) == pytest.approx(0.5e-3)
+    with pytest.raises(waveform.WaveformError):
+        pulse.capacitor_step(time, voltage, 80e-9, 110e-9)
+
+
+def test_settled_offset_known_answer():
+    # 0.2 pC a pair, 0.5 M pairs a second, 2 Mohm
+    assert pulse.settled_offset(0.2e-12, 2e6) == pytest.approx(0.2)
+    assert pulse.settled_offset(-0.2e-12, 2e6) == pytest.approx(0.2)
+
+
+def offset_folder(folder, charge_pos=1.0e-12, charge_neg=-0.8e-12, coupling=1e-9, divider="2.25e-7 1.8 0.9", times=None):
+    """A pulse bench at 25 C: two Gaussians at the antenna, each leaving its charge on the coupling capacitor."""
+    time = np.linspace(0, 110e-9, 11001)
+    sigma = 300e-12 / 2.3548
+    ant = 0.09 * np.exp(-0.5 * ((time - 31e-9) / sigma) ** 2) - 0.08 * np.exp(-0.5 * ((time - 81e-9) / sigma) ** 2)
+    def step(centre):
+        return 0.5 * (1 + np.tanh((time - centre) / 0.2e-9))
+
+    across = 0.9 + charge_pos / coupling * step(31.5e-9) + charge_neg / coupling * step(81.5e-9)
+    rows = "\n".join(f"{t:.9e} {a:.9e} {a + c:.9e}" for t, a, c in zip(time, ant, across))
+    (folder / "pulse.txt").write_text("time v(ant) v(out)\n" + rows + "\n")
+    (folder / "divider.txt").write_text(f"time i(vsense_replica) v(replica_vdd) v(replica_out)\n0 {divider}\n")
+    (folder / "divider_sheet.txt").write_text("sheet=2000\n")
+    if times is None:
+        times = f"positive=30.1e-9 negative=80.1e-9 span=3e-9 positive_end=70e-9 negative_end=110e-9 offset=0 coupling={coupling}"
+    (folder / "pulse_times.txt").write_text(times + "\n")
+
+
+def run_pulse(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    pulse.main()
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))}
+
+
+def test_pulse_bench_offset_known_answer(tmp_path, monkeypatch, capsys):
+    offset_folder(tmp_path)
+    printed = run_pulse(tmp_path, monkeypatch, capsys)
+    assert printed["charge_pos_pc"] == pytest.approx(1.0, rel=1e-3)
+    assert printed["charge_neg_pc"] == pytest.approx(-0.8, rel=1e-3)
+    assert printed["pair_charge_pc"] == pytest.approx(0.2, rel=1e-2)
+    assert printed["divider_thevenin_mohm"] == pytest.approx(2.0, rel=1e-6)
+    assert printed["settled_offset_mv"] == pytest.approx(200, rel=1e-2)
+    assert printed["peak_pos_mv"] == pytest.approx(90, rel=0.01)
+
+
+@pytest.mark.parametrize("charge_pos, charge_neg, sign", [(1.0e-12, -0.8e-12, 1), (0.8e-12, -1.0e-12, -1)])
+def test_pulse_bench_offset_both_signs(tmp_path, monkeypatch, capsys, charge_pos, charge_neg, sign):
+    offset_folder(tmp_path, charge_pos, charge_neg)
+    printed = run_pulse(tmp_path, monkeypatch, capsys)
+    assert printed["pair_charge_pc"] == pytest.approx(sign * 0.2, rel=1e-2)
+    assert printed["settled_offset_mv"] == pytest.approx(200, rel=1e-2)
+
+
+def test_pulse_bench_offset_scales_with_capacitor_and_divider(tmp_path, monkeypatch, capsys):
+    offset_folder(tmp_path, 2e-12, -1.6e-12, coupling=2e-9, divider="1.125e-7 1.8 0.9")
+    printed = run_pulse(tmp_path, monkeypatch, capsys)
+    assert printed["charge_pos_pc"] == pytest.approx(2.0, rel=1e-3)
+    assert printed["divider_thevenin_mohm"] == pytest.approx(4.0, rel=1e-6)
+    assert printed["settled_offset_mv"] == pytest.approx(800, rel=1e-2)
+
+
+@pytest.mark.parametrize("times", [
+    "positive=30.1e-9 negative=80.1e-9 span=3e-9 positive_end=70e-9 negative_end=110e-9 offset=0",
+    "positive=30.1e-9 negative=80.1e-9 span=3e-9 positive_end=70e-9 negative_end=120e-9 offset=0 coupling=1e-9",
+    "positive=30.1e-9 negative=80.1e-9 span=3e-9 positive_end=70e-9 negative_end=110e-9 offset=0 coupling=1n",
+    "positive=30.1e-9 negative=80.1e-9 span=3e-9 positive_end=70e-9 negative_end=110e-9 offset=0 coupling=0",
+])
+def test_pulse_bench_bad_settings_fail(tmp_path, monkeypatch, capsys, times):
+    offset_folder(tmp_path, times=times)
+    with pytest.raises(waveform.WaveformError):
+        run_pulse(tmp_path, monkeypatch, capsys)
+
+
+@pytest.mark.parametrize("divider", ["2.25e-7 1.8 150", "0 1.8 0.9", "2.25e-7 1.8", "2.25e-7 1.8 x"])
+def test_pulse_bench_bad_divider_fails(tmp_path, monkeypatch, capsys, divider):
+    offset_folder(tmp_path, divider=divider)
+    with pytest.raises(waveform.WaveformError):
+        run_pulse(tmp_path, monkeypatch, capsys)
+
+
+@pytest.mark.parametrize("name", ["pulse.txt", "divider.txt", "divider_sheet.txt", "pulse_times.txt"])
+def test_pulse_bench_missing_input_fails(tmp_path, monkeypatch, capsys, name):
+    offset_folder(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(waveform.WaveformError):
+        run_pulse(tmp_path, monkeypatch, capsys)

@@ -77,15 +77,19 @@ make test     # the tests: pytest on the measurement code, then signoff run on e
 | Bench | Deck | What it runs |
 |---|---|---|
 | link | benches/link.sp | ustpulse_ctrl in Icarus through d_cosim sends the pattern B5C31E6A (hex, MSB first) at 20 Msymbol/s; measure/link.py recovers the bits |
-| pulse | benches/pulse.sp | one positive and one negative symbol; 20 mismatch samples at tt for the balance |
+| pulse | benches/pulse.sp | one positive and one negative symbol, with the replica divider for the settled offset; 20 mismatch samples at tt for width, peak, balance and settled offset |
 | pulse_offset_up, pulse_offset_down | benches/pulse_offset_*.sp | the pulse bench with OUT started 0.15 V above or below mid-rail |
-| energy | benches/energy.sp | the same two symbols with each leaf on its own supply sense, then the clock stopped |
+| energy | benches/energy.sp | the same two symbols into an instance of ustpulse_tx, then the clock stopped, next to a second copy wired leaf by leaf (benches/energy_split.inc) |
 | idle | benches/idle.sp | the clock stopped from the start |
 | idle_burst | benches/idle_burst.sp | four bits, then the clock stopped as soon as busy is low |
 
 Logic signals reach the macro through sky130_fd_sc_hd__buf_2 cells on a supply of their own. IBIAS comes from a 10 uA reference through a kit PMOS mirror. The antenna network is a 1 nF coupling capacitor, 50 ohm, and a 100 nH shunt with 21 ohm in series.
 
-A bit counts as correct only when the largest excursion in its slot has the expected sign and at least 37.5 mV, and no other excursion in the slot exceeds a third of it. Idle current is the VDD pin current plus the IBIAS pin current, averaged over a transient with the clock stopped, plus the temperature term of the divider that ngspice leaves out of res_xhigh_po (printed as `divider_term_na`). Every measurement script fails when OUT does not start within 5% of VDD/2 (or of its intended offset).
+A bit counts as correct only when the largest excursion in its slot has the expected sign and at least 37.5 mV, and no other excursion in the slot exceeds a third of it. The energy of a pulse is the charge that enters the VDD and IBIAS pins over its 50 ns slot, times VDD, less the idle draw over the slot, and less VDD dQ/2 for the signed charge dQ that the pulse moved into the coupling capacitor, which the divider returns later. The energy rows come from the pins of the ustpulse_tx instance. The second copy in the energy bench has its own buffers, reference mirror and antenna network, and one supply sense per leaf, and gives the energy by block. Its body must be kept equal to ustpulse_tx when the leaves change, and `split_difference_pct` (the larger over the two pulses of the difference between the two copies' pulse energies, over the macro's) shows when the two have drifted apart.
+
+The settled offset is the level that OUT drifts to when the two polarities move unequal charge. The charge of each pulse is the coupling capacitance times the change of v(out) - v(ant) from just before its pulse window to the end of its slot. The pair's sum (`pair_charge_pc`), times 0.5 MHz (one pair per 2 us at 1 Mpulse/s), times the divider's Thevenin resistance gives `settled_offset_mv`. The Thevenin resistance is a quarter of the replica divider's VDD over its current, with the temperature term below applied, and the output stage's own feedback is left out. For example, 0.2 pC a pair through 2 Mohm settles at 200 mV.
+
+Idle current is the VDD pin current plus the IBIAS pin current, averaged over a transient with the clock stopped, plus the temperature term of the divider that ngspice leaves out of res_xhigh_po (printed as `divider_term_na`). Every measurement script fails when OUT does not start within 5% of VDD/2 (or of its intended offset).
 
 ## Documents
 
