@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ustpulse was reviewed before any circuit existed, by hand calculation against the kit's model files. The table keeps each finding with its failing case, its severity, the fix that went into the design and the test or run of this project that covers it. Findings 1 to 9 come from the first review of the plan. Finding 10 comes from a second reading of the plan and the specification, which ran no simulation.
+The plan of ustpulse was reviewed before any circuit existed, by hand calculation against the kit's model files. The table keeps each finding with its failing case, its severity, the fix that went into the design and the test or run of this project that covers it. Findings 1 to 9 come from the first review of the plan. Finding 10 comes from a second reading of the plan and the specification, which ran no simulation. Findings 11 to 17 come from a review of the first cut's netlists and waveforms (the pulse, pulse_offset and energy benches at the five corners, schematic) and of the work planned next, by hand calculation with the kit's files.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,38 @@ The plan of ustpulse was reviewed before any circuit existed, by hand calculatio
      - high
      - BIAS_EN low opens the path from IBIAS to VSS inside the pulse former. Idle current is the VDD pin current plus the IBIAS pin current, and that sum enters the idle, energy and average-power figures.
      - idle and idle_burst benches (ibias_na printed beside supply_na), energy bench
+   * - 11
+     - Equal peaks did not carry equal charge. The first cut's positive pulse moved 1.00 pC into the coupling capacitor at tt and the negative 0.80 pC, because the PMOS diode recharges GP more slowly than the NMOS diode discharges GN. A balanced pair then left +0.10 to +0.35 pC, so at 1 Mpulse/s OUT settled 0.06 to 0.14 V above mid-rail, where the L 0.15/0.17 um output pair's drain conductance pushed the balance at sf_low to about 21%.
+     - high
+     - The pair charge is budgeted with the peaks. The output NMOS and its diode are lengthened, the PMOS mirror runs at a lower ratio than the NMOS mirror so that its diode returns less charge through the output, and the resistors and MIM capacitors are set for equal peaks. The output pair's lengths cut its drain conductance.
+     - pulse bench: ``settled_offset`` at every corner and ``settled_offset_mismatch`` over 20 samples at tt (pair charge printed as ``pair_charge_pc``); pulse_offset benches (offset rows on peak and balance)
+   * - 12
+     - The energy rows came from the energy bench's own wiring of the five leaves, so a wiring slip in ustpulse_tx would not move them.
+     - medium
+     - The energy rows are measured through the VDD and IBIAS pins of a ustpulse_tx instance. The per-block split is a second, independent copy in the same deck, and the two totals are compared.
+     - energy bench at tt (energy_pos, energy_neg, average_power on the top level; ``energy_split_difference`` holds the two totals within 2%)
+   * - 13
+     - A longer output PMOS adds gate capacitance on GP, which weakens the MIM's kick, costs the positive peak at ss_cold and raises the positive pulse's charge and energy.
+     - high
+     - The PMOS goes from L 0.17 to 0.2 um only, with its MIM capacitor enlarged and its mirror ratio lowered, and the charge, the ss_cold peak and the energy are re-measured together.
+     - pulse bench at ss_cold (peak_pos), ``settled_offset``, energy rows
+   * - 14
+     - A settled-offset bound of 150 mV would use the whole range that the offset rows verify, with nothing left for the random wander of OUT (about 28 mV sigma at 1 Mpulse/s), a running data imbalance or device mismatch.
+     - medium
+     - The settled offset is held to 75 mV at every corner and over 20 mismatch samples at tt. The datasheet states the highest sustained pulse rate at which it holds.
+     - ``settled_offset`` and ``settled_offset_mismatch``; datasheet (pending)
+   * - 15
+     - A diode in a shaper leaf cannot be interdigitated with the output device it mirrors in tx_output, because each leaf is drawn and compared with its own schematic and the top level is not drawn. The first cut's PMOS fingers also had no common unit.
+     - medium
+     - The diode-connected loads move into tx_output, whose ports are unchanged, and each mirror gets one finger width. The shaper benches load each shaper with tx_output.
+     - LVS of tx_output, tx_shaper_p and tx_shaper_n; pulse bench
+   * - 16
+     - A model refitted at each corner from the same netlist as the 8-symbol run moves with any static circuit slip, so a planted fault of that kind never fails the model rows.
+     - medium
+     - The model's planted fault has memory from one symbol to the next (a clamp that never clamps), and the 8-symbol pattern has neighbours of the same polarity.
+     - model bench under its planted fault (pending, with the model)
+   * - 17
+     - The link bench's logic supply feeds only the kit buffers between the co-simulated control and the macro, about a tenth of the control's own energy per symbol.
+     - medium
+     - The control's energy per symbol comes from the flow's power report at 100 MHz with its activity stated, and the buffers are reported apart.
+     - flow bench and datasheet (pending, with the flow)

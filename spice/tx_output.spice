@@ -1,8 +1,12 @@
-* tx_output: push-pull common-source output stage
+* tx_output: shaper diodes and push-pull common-source output stage
 .subckt tx_output VDD VSS GP GN OUT
 
-* output pair
-xmp OUT GP VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.17 nf=10 ad=17.4 as=20.88 pd=122.9 ps=147.48 $ 4x the GP diode, 3.1 mA at tt; L 0.17 keeps ff_hot leakage near 8 nA
-xmn OUT GN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 4x the GN diode, 77 uA/um at VGS 0.97 V (gmid.csv)
+* positive mirror, one finger width of 12 um
+xmdp GP GP VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.2 nf=5 ad=10.44 as=10.44 pd=73.74 ps=73.74 $ ratio 3, so the diode returns less of the GP charge through OUT
+xmp OUT GP VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=0.2 nf=15 ad=27.84 as=27.84 pd=196.6 ps=196.6 $ L 0.2 halves the drain conductance of L 0.17 for a 90 mV higher threshold
+
+* negative mirror, one finger width of 6 um
+xmdn GN GN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ ratio 6, GN tail charge matched to the GP side
+xmn OUT GN VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=0.3 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06 $ L 0.3 for a third of the drain conductance of L 0.15
 
 .ends tx_output

@@ -7,13 +7,12 @@ xmh1p hold_b HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 a
 xmh2n clamp_g hold_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the clamp gate
 xmh2p clamp_g hold_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the clamp gate
 
-* switch, resistor and diode
-xmsw sw PLS_NB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.18 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ narrow so its drop tracks the pfet; L 0.18 because it sees VDD at idle
-xr sw GN VSS sky130_fd_pr__res_high_po w=2 l=3.9 $ about 0.77 mA into the diode at tt
-xmd GN GN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of the output NMOS, same L
+* switch and resistor
+xmsw sw PLS_NB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ narrow so its drop tracks the pfet; L 0.18 because it sees VDD at idle
+xr sw GN VSS sky130_fd_pr__res_high_po w=2 l=4.7 $ about 0.5 mA into the diode at tt, for about 3.2 mA out at ratio 6
 
 * speed-up capacitor
-xcs GN sw sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF; more narrows the pulse at ss_cold below 150 ps
+xcs GN sw sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35 $ about 220 fF; more narrows the negative lobe at ss_cold
 
 * clamp
 xmcl GN clamp_g VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds GN against leakage only

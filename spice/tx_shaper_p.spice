@@ -11,14 +11,13 @@ xmh2p hold_buf hold_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.24
 xmh3n clamp_g hold_buf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverts HOLD for the PMOS clamp
 xmh3p clamp_g hold_buf VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ inverts HOLD for the PMOS clamp
 
-* switch, resistor and diode
-xmsw sw PLS_P VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ narrow on purpose, its drop tracks the nfet and offsets part of the pfet skew
-xr sw GP VSS sky130_fd_pr__res_high_po w=2 l=2.4 $ about 0.78 mA into the diode at tt
-xmd GP GP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.17 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ quarter of the output PMOS, same L
+* switch and resistor
+xmsw sw PLS_P VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ narrow on purpose, its drop tracks the nfet and offsets part of the pfet skew
+xr sw GP VSS sky130_fd_pr__res_high_po w=2 l=1.1 $ about 1.1 mA into the diode at tt, for about 3.2 mA out at ratio 3
 
 * The MIM capacitor across the resistor kicks GP down when the switch closes.
 * Without it GP spends most of the pulse slewing from VDD to the diode threshold at ss_cold.
-xcs sw GP sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 $ about 320 fF, GP settles within the pulse at ss_cold
+xcs sw GP sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ about 600 fF against the 430 fF of the L 0.2 mirror gates on GP
 
 * clamp
 xmcl GP clamp_g VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds GP against leakage only
