@@ -1,6 +1,7 @@
 """Width, peak, Gaussian fit and balance of the single pulses at the antenna."""
 
 import dataclasses
+import math
 import os
 import sys
 
@@ -13,6 +14,10 @@ FIT_SPAN = 1e-9
 FLOOR = 1e-3
 PAIR_RATE = 0.5e6
 LEVEL_SPAN = 1e-9
+OFFSET_BOUND = 0.075
+
+# one symbol every 50 ns
+RATE_CEILING = 20e6
 
 
 @dataclasses.dataclass
@@ -95,6 +100,13 @@ def settled_offset(pair_charge, thevenin, rate=PAIR_RATE):
     return abs(pair_charge) * rate * thevenin
 
 
+def highest_rate(pair_charge, thevenin, bound=OFFSET_BOUND):
+    """Sustained pulse rate of balanced data at which the settled offset reaches the bound."""
+    if pair_charge == 0:
+        return math.inf
+    return 2 * bound / (abs(pair_charge) * thevenin)
+
+
 def report(path, positive_start, negative_start, span, out_target, vdd):
     """Print the figures of a bench that ran one positive and one negative symbol, and return its table."""
     table = waveform.read(path, ["v(ant)", "v(out)"])
@@ -128,6 +140,7 @@ def report_offset(table, settings, divider, temp, first_order):
     waveform.emit("pair_charge_pc", pair * 1e12)
     waveform.emit("divider_thevenin_mohm", thevenin * 1e-6)
     waveform.emit("settled_offset_mv", settled_offset(pair, thevenin) * 1e3)
+    waveform.emit("highest_rate_mpps", min(highest_rate(pair, thevenin), RATE_CEILING) * 1e-6)
 
 
 def read_replica(folder, vdd):

@@ -139,6 +139,7 @@ def test_pulse_bench_offset_known_answer(tmp_path, monkeypatch, capsys):
     assert printed["pair_charge_pc"] == pytest.approx(0.2, rel=1e-2)
     assert printed["divider_thevenin_mohm"] == pytest.approx(2.0, rel=1e-6)
     assert printed["settled_offset_mv"] == pytest.approx(200, rel=1e-2)
+    assert printed["highest_rate_mpps"] == pytest.approx(0.375, rel=1e-2)
     assert printed["peak_pos_mv"] == pytest.approx(90, rel=0.01)
 
 
@@ -183,3 +184,15 @@ def test_pulse_bench_missing_input_fails(tmp_path, monkeypatch, capsys, name):
     (tmp_path / name).unlink()
     with pytest.raises(waveform.WaveformError):
         run_pulse(tmp_path, monkeypatch, capsys)
+
+
+def test_highest_rate_known_answer():
+    # 0.05 pC a pair through 2 Mohm reaches 75 mV at 1.5 Mpulse/s, and twice the charge halves it
+    assert pulse.highest_rate(0.05e-12, 2e6) == pytest.approx(1.5e6)
+    assert pulse.highest_rate(-0.05e-12, 2e6) == pytest.approx(1.5e6)
+    assert pulse.highest_rate(0.1e-12, 2e6) == pytest.approx(0.75e6)
+    assert pulse.settled_offset(0.05e-12, 2e6, rate=1.5e6 / 2) == pytest.approx(0.075)
+
+
+def test_highest_rate_without_pair_charge_is_unbounded():
+    assert pulse.highest_rate(0.0, 2e6) == float("inf")
