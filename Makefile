@@ -5,7 +5,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all link test pytest signoff rtl tables clean
+.PHONY: all link test pytest signoff rtl layout tables clean
 
 all: test
 
@@ -25,6 +25,10 @@ build/tx_burst.vvp: rtl/ustpulse_ctrl.sv benches/tx_source.sv
 	mkdir -p build
 	iverilog -g2012 -DBURST=4 -o $@ $^
 
+# drawn leaves, written to build/gds
+layout: $(VENV)/bin/python
+	$(VENV)/bin/python layout/leaves.py build/gds
+
 # main job: the 32-bit link at the typical corner
 link: $(VENV)/bin/python rtl
 	signoff sim signoff/ustpulse.toml link --corner tt
@@ -32,7 +36,7 @@ link: $(VENV)/bin/python rtl
 pytest: $(VENV)/bin/python
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: $(VENV)/bin/python rtl
+signoff: $(VENV)/bin/python rtl layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
