@@ -261,7 +261,7 @@ def mirror_array(cell, kind, x, y, width, length, pairs, diode_pairs):
     device["diode"] = [columns[2 + 2 * pair] for pair, role in enumerate(roles) if role == "diode"]
     device["output"] = [columns[2 + 2 * pair] for pair, role in enumerate(roles) if role == "output"]
     device["gate"] = device["bars"]["top"][0][2]
-    device["dummies"] = [bar for bar in device["bars"]["bottom"]]
+    device["dummies"] = device["bars"]["bottom"]
     return device
 
 
@@ -272,7 +272,7 @@ def tx_output(library):
 
     # PMOS mirror: 10 diode and 30 output fingers of 6 um, L 0.2
     pmos = mirror_array(cell, "pfet", 0, 0, width, 0.2, pairs=20, diode_pairs=5)
-    # NMOS mirror: 2 diode and 12 output fingers of 6 um, L 0.3, one tap ring width right of the PMOS ring
+    # NMOS mirror: 2 diode and 12 output fingers of 6 um, L 0.3, its ring 1.2 um clear of the PMOS ring
     nmos_x = pmos["diffusion"].x1 + 2 * (ring_gap + 0.41) + 1.2
     nmos = mirror_array(cell, "nfet", nmos_x, 0, width, 0.3, pairs=7, diode_pairs=1)
 
