@@ -13,11 +13,11 @@ xmh3p clamp_g hold_buf VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2
 
 * switch and resistor
 xmsw sw PLS_P VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ narrow on purpose, its drop tracks the nfet and offsets part of the pfet skew
-xr sw GP VSS sky130_fd_pr__res_high_po w=2 l=1.1 $ about 1.1 mA into the diode at tt, for about 3.2 mA out at ratio 3
+xr sw GP VSS sky130_fd_pr__res_high_po w=2.4 l=1.2 $ about 1.1 mA into the diode at tt, 3.3 mA out at ratio 3; the head is 40% of its 330 ohm
 
 * The MIM capacitor across the resistor kicks GP down when the switch closes.
 * Without it GP spends most of the pulse slewing from VDD to the diode threshold at ss_cold.
-xcs sw GP sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ about 600 fF against the 430 fF of the L 0.2 mirror gates on GP
+xcs sw GP sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ about 650 fF against the 450 fF of mirror gates and wiring on GP
 
 * clamp
 xmcl GP clamp_g VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds GP against leakage only
