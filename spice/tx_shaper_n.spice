@@ -17,10 +17,4 @@ xcs GN sw sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35 $ about 220 fF; more narrow
 * clamp
 xmcl GN clamp_g VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds GN against leakage only
 
-* wire loads
-cw_gn GN VSS 10f $ estimated wire load
-cw_sw sw VSS 2f $ estimated wire load
-cw_hold_b hold_b VSS 1f $ estimated wire load
-cw_clamp_g clamp_g VSS 1f $ estimated wire load
-
 .ends tx_shaper_n

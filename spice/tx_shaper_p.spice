@@ -22,11 +22,4 @@ xcs sw GP sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ about 600 fF against the 430 fF
 * clamp
 xmcl GP clamp_g VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds GP against leakage only
 
-* wire loads
-cw_gp GP VSS 10f $ estimated wire load
-cw_sw sw VSS 2f $ estimated wire load
-cw_hold_b hold_b VSS 1f $ estimated wire load
-cw_hold_buf hold_buf VSS 1f $ estimated wire load
-cw_clamp_g clamp_g VSS 1f $ estimated wire load
-
 .ends tx_shaper_p
