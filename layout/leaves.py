@@ -533,13 +533,13 @@ def mirrored(cell):
 
 def tx_shaper_p(library):
     return shaper(library, "tx_shaper_p", rows=("nfet", "pfet"), switch=(4.5, 0.15), clamp=(1.0, 0.15),
-                  inverters=[(0.42, 0.15, 0.84, 0.18)] * 3, resistor=(2.0, 1.1), capacitor=(17.0, 17.0),
+                  inverters=[(0.42, 0.15, 0.84, 0.18)] * 3, resistor=(2.4, 1.2), capacitor=(18.0, 18.0),
                   ports=("VSS", "VDD", "PLS_P", "HOLD", "GP"), gate_on_top_plate=False)
 
 
 def tx_shaper_n(library):
     cell = shaper(library, "tx_shaper_n", rows=("pfet", "nfet"), switch=(8.0, 0.18), clamp=(1.0, 0.15),
-                  inverters=[(0.84, 0.18, 0.42, 0.15)] * 2, resistor=(2.0, 4.7), capacitor=(10.35, 10.35),
+                  inverters=[(0.84, 0.18, 0.42, 0.15)] * 2, resistor=(2.3, 4.7), capacitor=(11.0, 11.0),
                   ports=("VDD", "VSS", "PLS_NB", "HOLD", "GN"), gate_on_top_plate=True)
     return mirrored(cell)
 
