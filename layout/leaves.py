@@ -272,9 +272,9 @@ def tx_output(library):
 
     # PMOS mirror: 10 diode and 30 output fingers of 6 um, L 0.2
     pmos = mirror_array(cell, "pfet", 0, 0, width, 0.2, pairs=20, diode_pairs=5)
-    # NMOS mirror: 2 diode and 12 output fingers of 6 um, L 0.3, its ring 1.2 um clear of the PMOS ring
+    # NMOS mirror: 2 diode and 10 output fingers of 6 um, L 0.3, its ring 1.2 um clear of the PMOS ring
     nmos_x = pmos["diffusion"].x1 + 2 * (ring_gap + 0.41) + 1.2
-    nmos = mirror_array(cell, "nfet", nmos_x, 0, width, 0.3, pairs=7, diode_pairs=1)
+    nmos = mirror_array(cell, "nfet", nmos_x, 0, width, 0.3, pairs=6, diode_pairs=1)
 
     # tap rings, clear of the gate heads above and below
     rings = {}
@@ -539,7 +539,7 @@ def tx_shaper_p(library):
 
 def tx_shaper_n(library):
     cell = shaper(library, "tx_shaper_n", rows=("pfet", "nfet"), switch=(8.0, 0.18), clamp=(1.0, 0.15),
-                  inverters=[(0.84, 0.18, 0.42, 0.15)] * 2, resistor=(2.3, 4.7), capacitor=(11.0, 11.0),
+                  inverters=[(0.84, 0.18, 0.42, 0.15)] * 2, resistor=(3.0, 4.7), capacitor=(11.3, 11.3),
                   ports=("VDD", "VSS", "PLS_NB", "HOLD", "GN"), gate_on_top_plate=True)
     return mirrored(cell)
 

@@ -6,7 +6,7 @@ xmdp GP GP VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.2 nf=10 ad=10.8 as=10.8 pd=6
 xmp OUT GP VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=0.2 nf=30 ad=32.4 as=32.4 pd=190.8 ps=190.8 $ L 0.2 halves the drain conductance of L 0.17 for a 90 mV higher threshold
 
 * negative mirror, one finger width of 6 um
-xmdn GN GN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=2 ad=2.16 as=2.16 pd=12.72 ps=12.72 $ ratio 6, GN tail charge matched to the GP side
-xmn OUT GN VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=0.3 nf=12 ad=12.96 as=12.96 pd=76.32 ps=76.32 $ L 0.3 for a third of the drain conductance of L 0.15
+xmdn GN GN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=2 ad=2.16 as=2.16 pd=12.72 ps=12.72 $ ratio 5, sets the negative pulse's tail charge against the positive one
+xmn OUT GN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.3 nf=10 ad=10.8 as=10.8 pd=63.6 ps=63.6 $ L 0.3 for a third of the drain conductance of L 0.15
 
 .ends tx_output

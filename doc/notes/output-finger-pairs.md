@@ -7,6 +7,6 @@ The PMOS fingers were halved to 6 um, so the diode has 10 fingers (5 drain pairs
 | Mirror | Fingers (diode + output) | Drain pairs | Diode pairs, counted from the left |
 |---|---|---|---|
 | PMOS, L 0.2 | 10 + 30 | 20 | 2, 6, 9, 13, 17 |
-| NMOS, L 0.3 | 2 + 12 | 7 | 3 |
+| NMOS, L 0.3 | 2 + 10 | 6 | 2 |
 
 The two arrays sit side by side, PMOS on the left and NMOS on the right, each inside its own tap ring. The gate bar and the GP or GN strap run along the top of each array, GP leaving at the left edge and GN at the right, so a shaper placed beside each side sees the same wiring. OUT, VDD and VSS are met2 straps 2.6 um wide across the arrays.
