@@ -5,7 +5,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all link test pytest signoff rtl tables clean
+.PHONY: all link test pytest signoff rtl layout tables clean
 
 all: test
 
@@ -32,7 +32,11 @@ link: $(VENV)/bin/python rtl
 pytest: $(VENV)/bin/python
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: $(VENV)/bin/python rtl
+# drawn leaves
+layout: $(VENV)/bin/python
+	$(VENV)/bin/python layout/leaves.py build/gds
+
+signoff: $(VENV)/bin/python rtl layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff

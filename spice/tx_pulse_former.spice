@@ -22,35 +22,44 @@ xmn_c11 code1_b CODE1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12
 xmp_c11 code1_b CODE1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the nfet
 
 * gated bias
-* IBIAS is the bias line itself. The diode and every starve leg sit on a footer of 0.84 um per finger, so both sides of the
-* mirror see the same source drop. With BIAS_EN low the diode footer opens and the weak pull-up takes the line to VDD.
-xmn_diode IBIAS IBIAS diode_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 $ two unit fingers, 10 uA at about 0.79 V (gmid.csv, L 0.25)
-xmn_diode_foot diode_s en VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 0.84 um per finger, same drop as the leg footers
+* IBIAS is the bias line itself. The diode and every starve leg are built from one unit finger, each group on a footer
+* of 0.84 um per finger, so both sides of the mirror see the same source drop. With BIAS_EN low the diode footer opens
+* and the weak pull-up takes the line to VDD.
+* Unit fingers of 0.84/0.5 are separate instances because each finger draws its own mismatch, as in the extraction.
+* At 0.42/0.25 the mirror alone gave a width sigma of 14% at tt; larger units load the starve node and the bias line.
+xmn_diode_1 IBIAS IBIAS diode_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ five unit fingers, 10 uA at about 0.72 V
+xmn_diode_2 IBIAS IBIAS diode_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit finger
+xmn_diode_3 IBIAS IBIAS diode_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit finger
+xmn_diode_4 IBIAS IBIAS diode_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit finger
+xmn_diode_5 IBIAS IBIAS diode_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit finger
+xmn_diode_foot diode_s en VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 0.84 um per finger, same drop as the leg footers
 xmp_lineup IBIAS en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the footer is open before the line nears VDD
-cw_vbn IBIAS VSS 5f $ estimated wire load
 
 * delay line
 xmn_line1 line1 fire_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fast edge, not starved
 xmp_line1 line1 fire_i VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ raises the starved stage input
 xmn_line2 line2 line1 starve VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in inverter_delay.csv, starved from below
 xmp_line2 line2 line1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only resets the node at FIRE rise
-xmn_base starve IBIAS base_s VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.25 nf=3 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ three unit fingers
+xmn_base_1 starve IBIAS base_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three unit fingers, 6 uA
+xmn_base_2 starve IBIAS base_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit finger
+xmn_base_3 starve IBIAS base_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit finger
 xmn_base_foot base_s VDD VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ always on, matches the diode footer drop
-xmn_leg0 starve IBIAS leg0_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 $ two unit fingers
+xmn_leg0_1 starve IBIAS leg0_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two unit fingers, 4 uA
+xmn_leg0_2 starve IBIAS leg0_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit finger
 xmn_leg0_foot leg0_s code0_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ on while CODE0 is low
-xmn_leg1 starve IBIAS leg1_s VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.25 nf=3 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ three unit fingers
+xmn_leg1_1 starve IBIAS leg1_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three unit fingers, 6 uA
+xmn_leg1_2 starve IBIAS leg1_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit finger
+xmn_leg1_3 starve IBIAS leg1_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit finger
 xmn_leg1_foot leg1_s code1_b VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ on while CODE1 is low
 xmn_line3 line_b line2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives both NOR3, its gate is most of the starved load
 xmp_line3 line_b line2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x the nfet
-cw_line2 line2 VSS 2f $ estimated wire load
-cw_starve starve VSS 1f $ estimated wire load
 
 * positive NOR3
 xmp_norp1 norp_1 pol_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series, wide for a fast pulse start
 xmp_norp2 norp_2 line_b norp_1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series
 xmp_norp3 nor_p fire_i norp_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ last to switch, so nearest the output
 xmn_norp1 nor_p pol_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xmn_norp2 nor_p line_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ends the pulse
+xmn_norp2 nor_p line_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ends the pulse on the slow line_b edge; at 0.42 its threshold mismatch moved the width by 11 ps
 xmn_norp3 nor_p fire_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * negative NOR3
@@ -58,7 +67,7 @@ xmp_norn1 norn_1 pol_i VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 nf=1 ad=0.58 as
 xmp_norn2 norn_2 line_b norn_1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series
 xmp_norn3 nor_n fire_i norn_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ last to switch, so nearest the output
 xmn_norn1 nor_n pol_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xmn_norn2 nor_n line_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ends the pulse
+xmn_norn2 nor_n line_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xmn_norp2
 xmn_norn3 nor_n fire_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * PLS_P driver
