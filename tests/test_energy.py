@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from conftest import run_measurement
 from measure import energy, waveform
 
 VDD = 1.8
@@ -74,11 +75,7 @@ def bench_folder(folder, split_scale=1.0):
 
 
 def run(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    monkeypatch.setenv("SIGNOFF_TEMP", "25")
-    energy.main()
-    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))}
+    return run_measurement(energy.main, folder, monkeypatch, capsys, vdd=VDD)
 
 
 def test_bench_known_answer(tmp_path, monkeypatch, capsys):

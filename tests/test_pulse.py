@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from conftest import run_measurement
 from measure import pulse, waveform
 
 STEP = 10e-12
@@ -124,11 +125,7 @@ def offset_folder(folder, charge_pos=1.0e-12, charge_neg=-0.8e-12, coupling=1e-9
 
 
 def run_pulse(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.setenv("SIGNOFF_TEMP", "25")
-    pulse.main()
-    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))}
+    return run_measurement(pulse.main, folder, monkeypatch, capsys)
 
 
 def test_pulse_bench_offset_known_answer(tmp_path, monkeypatch, capsys):
