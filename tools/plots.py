@@ -31,7 +31,8 @@ LAYERS = {
 def layout(gds, png):
     library = gdstk.read_gds(str(gds))
     top = library.top_level()[0]
-    figure, axes = plt.subplots(figsize=(6, 6), dpi=110)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    figure, axes = plt.subplots(figsize=(7, min(7, max(2.8, 6 * (y1 - y0) / (x1 - x0) + 1.6))), dpi=110)
     for (layer, datatype), (colour, _) in LAYERS.items():
         for polygon in top.get_polygons(layer=layer, datatype=datatype):
             axes.fill(*polygon.points.T, color=colour, alpha=0.45, linewidth=0)
@@ -41,10 +42,9 @@ def layout(gds, png):
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    (x0, y0), (x1, y1) = top.bounding_box()
     axes.set_title(f"{top.name}, {x1 - x0:.1f} x {y1 - y0:.1f} um (drawn by layout/leaves.py)")
     handles = [plt.Rectangle((0, 0), 1, 1, color=colour, alpha=0.45) for colour, _ in LAYERS.values()]
-    axes.legend(handles, [name for _, name in LAYERS.values()], fontsize=6, loc="upper right", ncol=2)
+    axes.legend(handles, [name for _, name in LAYERS.values()], fontsize=6, loc="upper left", bbox_to_anchor=(1.01, 1))
     figure.tight_layout()
     figure.savefig(png, metadata=STAMP)
     plt.close(figure)
