@@ -22,36 +22,31 @@ xmn_c11 code1_b CODE1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12
 xmp_c11 code1_b CODE1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the nfet
 
 * gated bias
-* IBIAS is the bias line itself. The diode and every starve leg are built from one unit finger, each group on a footer
-* of 0.84 um per finger, so both sides of the mirror see the same source drop. With BIAS_EN low the diode footer opens
-* and the weak pull-up takes the line to VDD.
-* Unit fingers of 0.84/0.5 are separate instances because each finger draws its own mismatch, as in the extraction.
-* At 0.42/0.25 the mirror alone gave a width sigma of 14% at tt; larger units load the starve node and the bias line.
-xmn_diode_1 IBIAS IBIAS diode_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ five unit fingers, 10 uA at about 0.72 V
-xmn_diode_2 IBIAS IBIAS diode_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit finger
-xmn_diode_3 IBIAS IBIAS diode_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit finger
-xmn_diode_4 IBIAS IBIAS diode_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit finger
-xmn_diode_5 IBIAS IBIAS diode_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit finger
-xmn_diode_foot diode_s en VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 0.84 um per finger, same drop as the leg footers
+* With BIAS_EN low the diode footer opens and the weak pull-up takes IBIAS to VDD, where the chip reference sets it.
+* The diode is one long finger, so the mirror runs at a high overdrive (about 0.45 V at tt): a low gm/I keeps the
+* current mismatch down, and the bias line carries little gate, so it settles within 2 ns of BIAS_EN.
+xmn_diode IBIAS IBIAS diode_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 10 uA
+xmn_diode_foot diode_s en VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same drop as a leg footer
 xmp_lineup IBIAS en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the footer is open before the line nears VDD
 
 * delay line
+* The legs sit on the starve node below the line2 switch. Their fingers are short (L 0.5 against the diode's 1), which
+* gives about 18 uA per finger from little gate area: four legs at L 1 put so much gate on IBIAS that the width was
+* 10% narrow with FIRE 2 ns after BIAS_EN. The load on line2 keeps the charge it shares with the starve node small,
+* so most of the width is set by the starve current, which holds the width flat over the corners and gives the code its range.
 xmn_line1 line1 fire_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fast edge, not starved
-xmp_line1 line1 fire_i VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ raises the starved stage input
-xmn_line2 line2 line1 starve VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in inverter_delay.csv, starved from below
+xmp_line1 line1 fire_i VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ raises the line2 switch
 xmp_line2 line2 line1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only resets the node at FIRE rise
-xmn_base_1 starve IBIAS base_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three unit fingers, 6 uA
-xmn_base_2 starve IBIAS base_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit finger
-xmn_base_3 starve IBIAS base_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit finger
-xmn_base_foot base_s VDD VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ always on, matches the diode footer drop
-xmn_leg0_1 starve IBIAS leg0_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two unit fingers, 4 uA
-xmn_leg0_2 starve IBIAS leg0_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit finger
-xmn_leg0_foot leg0_s code0_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ on while CODE0 is low
-xmn_leg1_1 starve IBIAS leg1_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three unit fingers, 6 uA
-xmn_leg1_2 starve IBIAS leg1_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit finger
-xmn_leg1_3 starve IBIAS leg1_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit finger
-xmn_leg1_foot leg1_s code1_b VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ on while CODE1 is low
-xmn_line3 line_b line2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives both NOR3, its gate is most of the starved load
+xmn_line2 line2 line1 starve VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ line2 switch, starved from below
+xmn_base starve IBIAS base_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0756 as=0.1218 pd=0.78 ps=1.42 $ one finger, always on
+xmn_base_foot base_s VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ always on, matches the diode footer drop
+xmn_leg0 starve IBIAS leg0_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0756 as=0.1218 pd=0.78 ps=1.42 $ one finger
+xmn_leg0_foot leg0_s code0_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ on while CODE0 is low
+xmn_leg1_1 starve IBIAS leg1_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78 $ two fingers on one drain, so a code step of 2 against 1
+xmn_leg1_2 starve IBIAS leg1_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78 $ unit finger
+xmn_leg1_foot leg1_s code1_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ on while CODE1 is low
+xmn_load VSS line2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load on line2, inverted over its whole swing
+xmn_line3 line_b line2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives both NOR3
 xmp_line3 line_b line2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x the nfet
 
 * positive NOR3
