@@ -49,3 +49,5 @@ Energy per symbol of the former plus IBIAS, from the macro's energy bench at tt 
 - The width code has lost most of its range. On the extracted former, codes 0 to 3 give 277, 286, 293 and 305 ps at tt (before: 242, 278, 306 and 404 ps on the schematic), and only 197 to 206 ps at ff_hot. The order is still monotonic. The larger starve legs put more capacitance on the starve node, which sits at VSS between pulses. When FIRE falls, line2 shares its charge with that node and drops most of the way at once, so little of the delay is set by the starve current. This also explains part of the mismatch gain.
 - Code 1 spreads more over the corners than before (extracted PLS_P: 199 ps at ff_hot to 393 ps at ss_cold, PLS_NB up to 425 ps).
 - A likely fix for both is to move the line switch below the legs (legs from line2 to the footers, one nfet on line1 from the footers to VSS, and an always-on replica under the diode footer), so line2 never shares charge with a discharged node. In a schematic trial this gave 1.25, 1.40, 1.53 and 2.08 ns for codes 0 to 3 at tt. The delay is then fully current-controlled, and the mirror ratio has to be raised about five times to bring code 1 back near 300 ps.
+
+The loss of range and the corner spread were addressed by a new delay line, described in "Pulse width set by the starve current in tx_pulse_former".
