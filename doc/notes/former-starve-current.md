@@ -45,7 +45,7 @@ Schematic former in its own bench (benches/tx_pulse_former.sp), code 1 unless st
 | Switch below the legs: legs from line2 to their footers, one nfet on line1 from the footers to VSS, diode 5 x 0.84/0.5, legs raised five times | 2140, 2122, 2104, 2337 | The leg drains on line2 swing the full supply and pull IBIAS down through their gate-drain capacitance, more so with more legs, and the legs' channels form again at every FIRE fall and draw their charge from IBIAS (a 150 mV dip). Both cancel the code. |
 | Same, diode one finger 0.84/0.5 | 739, 731, 724, 811 | as above |
 | Same, with three gate fingers on line1 to return the channel charge to IBIAS | 509, 511, 502, 578 | still no range; line1 slows |
-| Switch above the legs, diode and legs of one 0.42/1 finger, legs 3/2/3 | 276, 295, 328, 434 | width 10% narrow with FIRE 2 ns after BIAS_EN (mismatch sigma 4.4%, corners 336/309/312/277 ps) |
+| Switch above the legs, diode and legs of one 0.42/1 finger, legs 3/2/3 | 308, 337, 358, 438 | width 10% narrow with FIRE 2 ns after BIAS_EN (mismatch sigma 4.4%, corners 336/309/312/277 ps) |
 | Switch above the legs, one 0.84/0.5 finger throughout | 276, 303, 328, 434 | mismatch sigma 7.0%, corners almost flat |
 | Diode 0.84/2, legs 0.42/0.5 | 275, 324, 425, 719 | width 2.7% narrow at 2 ns, sf_low 276 ps |
 | Diode 0.6/1.4, legs 0.42/0.5 | 252, 296, 383, 649 | mismatch sigma 6.0%, width 2.5% narrow at 2 ns, ss_cold 312 ps and sf_low 273 ps |
