@@ -574,17 +574,17 @@ FORMER_SLOTS = [
     # gated bias
     ((0.42, 1.0, ["IBIAS", "diode_s"], "IBIAS"), None),
     ((0.84, 0.15, ["diode_s", "VSS"], "en"), (0.42, 1.0, ["IBIAS", "VDD"], "en")),
-    # starve legs, each beside its footer
+    # starve legs next to the diode to keep IBIAS short, then their footers
     ((0.42, 0.5, ["starve", "base_s"], "IBIAS"), None),
-    ((0.84, 0.15, ["base_s", "VSS"], "VDD"), None),
     ((0.42, 0.5, ["starve", "leg0_s"], "IBIAS"), None),
-    ((0.84, 0.15, ["leg0_s", "VSS"], "code0_b"), None),
     ((0.42, 0.5, ["leg1_s", "starve", "leg1_s"], "IBIAS"), None),
+    ((0.84, 0.15, ["base_s", "VSS"], "VDD"), None),
+    ((0.84, 0.15, ["leg0_s", "VSS"], "code0_b"), None),
     ((1.68, 0.15, ["leg1_s", "VSS"], "code1_b"), None),
     # delay line
     ((0.42, 0.15, ["VSS", "line1"], "fire_i"), (0.84, 0.2, ["VDD", "line1"], "fire_i")),
     ((1.0, 0.15, ["starve", "line2"], "line1"), (1.0, 0.2, ["VDD", "line2"], "line1")),
-    ((1.0, 1.0, ["VSS", "VSS"], "line2"), None),
+    ((0.42, 0.3, ["VSS", "VSS"], "line2"), None),
     ((1.0, 0.15, ["VSS", "line_b"], "line2"), (2.0, 0.2, ["VDD", "line_b"], "line2")),
     # positive NOR3, its pfets in series from VDD
     ((0.42, 0.15, ["VSS", "nor_p"], "pol_b"), (2.0, 0.2, ["VDD", "norp_1"], "pol_b")),
@@ -606,8 +606,10 @@ FORMER_SLOTS = [
 FORMER_TRACKS = {
     "lower": [
         ["fire_b", "fire_i", "pol_b", "pol_i", "en_b", "en", "code0_b", "code1_b", "IBIAS", "diode_s", "base_s",
-         "leg0_s", "leg1_s", "line1", "line2", "line_b", "nor_p", "nor_n", "drvp_b", "PLS_P", "drvn_b", "drvn", "PLS_NB"],
+         "line1", "line2", "line_b", "nor_p", "nor_n", "drvp_b", "PLS_P", "drvn_b", "drvn", "PLS_NB"],
         ["starve"],
+        ["leg0_s"],
+        ["leg1_s"],
     ],
     "middle": [
         ["FIRE", "POL", "BIAS_EN", "CODE0", "CODE1", "IBIAS", "line1", "line_b", "drvp_b", "drvn_b"],
