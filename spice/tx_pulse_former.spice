@@ -24,7 +24,7 @@ xmp_c11 code1_b CODE1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 nf=1 ad=0.243
 * gated bias
 * With BIAS_EN low the diode footer opens and the weak pull-up takes IBIAS to VDD, where the chip reference sets it.
 * The diode is one long finger, so the mirror runs at a high overdrive (about 0.45 V at tt): a low gm/I keeps the
-* current mismatch down, and the bias line carries little gate, so it settles within 2 ns of BIAS_EN.
+* current mismatch down, and the short legs keep the gate on the bias line small, so it settles soon after BIAS_EN.
 xmn_diode IBIAS IBIAS diode_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 10 uA
 xmn_diode_foot diode_s en VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same drop as a leg footer
 xmp_lineup IBIAS en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the footer is open before the line nears VDD
@@ -32,8 +32,9 @@ xmp_lineup IBIAS en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as
 * delay line
 * The legs sit on the starve node below the line2 switch. Their fingers are short (L 0.5 against the diode's 1), which
 * gives about 18 uA per finger from little gate area: four legs at L 1 put so much gate on IBIAS that the width was
-* 10% narrow with FIRE 2 ns after BIAS_EN. The load on line2 keeps the charge it shares with the starve node small,
-* so most of the width is set by the starve current, which holds the width flat over the corners and gives the code its range.
+* 10% narrow with FIRE 2 ns after BIAS_EN. line2 must carry several times the capacitance of the starve node, so the
+* charge it shares with that node is small and most of the width is set by the starve current. In the layout the
+* wiring gives most of it, and xmn_load trims the width.
 xmn_line1 line1 fire_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fast edge, not starved
 xmp_line1 line1 fire_i VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ raises the line2 switch
 xmp_line2 line2 line1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only resets the node at FIRE rise
@@ -45,7 +46,7 @@ xmn_leg0_foot leg0_s code0_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 
 xmn_leg1_1 starve IBIAS leg1_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78 $ two fingers on one drain, so a code step of 2 against 1
 xmn_leg1_2 starve IBIAS leg1_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78 $ unit finger
 xmn_leg1_foot leg1_s code1_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ on while CODE1 is low
-xmn_load VSS line2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load on line2, inverted over its whole swing
+xmn_load VSS line2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trims code 1 to about 300 ps on the extracted layout
 xmn_line3 line_b line2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives both NOR3
 xmp_line3 line_b line2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x the nfet
 
