@@ -751,7 +751,6 @@ def tx_pulse_former(library):
             for (_, end, net), (start, _, other) in zip(spans, spans[1:]):
                 if start - end < 0.3:
                     raise ValueError(f"{net} and {other} meet on their {channel} track")
-    FORMER_SPANS.update({key: (box.x0, box.x1) for key, box in segments.items()})
 
     # rails on tap strips, and the n well over the pfet row
     vss = Box(0, 0, cell_x1, 0.41)
@@ -770,7 +769,6 @@ def tx_pulse_former(library):
     return cell
 
 
-FORMER_SPANS = {}
 CELLS["tx_pulse_former"] = tx_pulse_former
 
 
