@@ -538,8 +538,8 @@ def tx_shaper_p(library):
 
 
 def tx_shaper_n(library):
-    cell = shaper(library, "tx_shaper_n", rows=("pfet", "nfet"), switch=(8.0, 0.18), clamp=(1.0, 0.15),
-                  inverters=[(0.84, 0.18, 0.42, 0.15)] * 2, resistor=(3.0, 4.7), capacitor=(11.3, 11.3),
+    cell = shaper(library, "tx_shaper_n", rows=("pfet", "nfet"), switch=(7.0, 0.18), clamp=(1.0, 0.15),
+                  inverters=[(0.84, 0.18, 0.42, 0.15)] * 2, resistor=(4.6, 4.7), capacitor=(11.3, 11.3),
                   ports=("VDD", "VSS", "PLS_NB", "HOLD", "GN"), gate_on_top_plate=True)
     return mirrored(cell)
 
@@ -584,7 +584,7 @@ FORMER_SLOTS = [
     # delay line
     ((0.42, 0.15, ["VSS", "line1"], "fire_i"), (0.84, 0.2, ["VDD", "line1"], "fire_i")),
     ((1.0, 0.15, ["starve", "line2"], "line1"), (1.0, 0.2, ["VDD", "line2"], "line1")),
-    ((0.42, 0.3, ["VSS", "VSS"], "line2"), None),
+    ((0.42, 1.0, ["VSS", "VSS"], "line2"), None),
     ((1.0, 0.15, ["VSS", "line_b"], "line2"), (2.0, 0.2, ["VDD", "line_b"], "line2")),
     # positive NOR3, its pfets in series from VDD
     ((0.42, 0.15, ["VSS", "nor_p"], "pol_b"), (2.0, 0.2, ["VDD", "norp_1"], "pol_b")),

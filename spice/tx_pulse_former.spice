@@ -46,7 +46,7 @@ xmn_leg0_foot leg0_s code0_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 
 xmn_leg1_1 starve IBIAS leg1_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78 $ two fingers on one drain, so a code step of 2 against 1
 xmn_leg1_2 starve IBIAS leg1_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78 $ unit finger
 xmn_leg1_foot leg1_s code1_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ on while CODE1 is low
-xmn_load VSS line2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trims code 1 to about 300 ps on the extracted layout
+xmn_load VSS line2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets code 1 to about 330 ps on the extracted layout, where the shapers need it
 xmn_line3 line_b line2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives both NOR3
 xmp_line3 line_b line2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x the nfet
 

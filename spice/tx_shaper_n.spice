@@ -8,8 +8,8 @@ xmh2n clamp_g hold_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.121
 xmh2p clamp_g hold_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the clamp gate
 
 * switch and resistor
-xmsw sw PLS_NB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ narrow so its drop tracks the pfet; L 0.18 because it sees VDD at idle
-xr sw GN VSS sky130_fd_pr__res_high_po w=3 l=4.7 $ about 0.63 mA into the diode at tt, 3.2 mA out at ratio 5
+xmsw sw PLS_NB VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.18 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ narrow so its drop follows the pfet like the GP diode, which halves the skew-corner balance; L 0.18 because it sees VDD at idle
+xr sw GN VSS sky130_fd_pr__res_high_po w=4.6 l=4.7 $ about 0.6 mA into the diode at tt, 3.2 mA out at ratio 5
 
 * speed-up capacitor
 xcs GN sw sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3 $ about 270 fF; more narrows the negative lobe at ss_cold
