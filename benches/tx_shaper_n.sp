@@ -1,15 +1,14 @@
-* tx_shaper_n bench: the negative shaper between the pulse former and the output stage
+* tx_shaper_n bench: the negative shaper between the switch drivers and the output stage
 .param vdd=1.8
 .include bench_network.inc
 .include logic_buffers.inc
 .include pulse_symbols.inc
-.include ../spice/tx_pulse_former.spice
+.include pls_drive.inc
 .include ../spice/tx_shaper_p.spice
 .include ../spice/tx_output.spice
 .include ../spice/tx_midrail.spice
 
 * chain as in ustpulse_tx, with the shaper under test by name
-xformer vdd 0 ibias bias_en fire pol code0 code1 pls_p pls_nb tx_pulse_former
 xshaper_p vdd 0 pls_p hold gp tx_shaper_p
 xdut vdd 0 pls_nb hold gn tx_shaper_n
 xoutput vdd 0 gp gn out tx_output
