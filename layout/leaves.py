@@ -539,7 +539,7 @@ def tx_shaper_p(library):
 
 def tx_shaper_n(library):
     cell = shaper(library, "tx_shaper_n", rows=("pfet", "nfet"), switch=(7.0, 0.18), clamp=(1.0, 0.15),
-                  inverters=[(0.84, 0.18, 0.42, 0.15)] * 2, resistor=(4.6, 4.7), capacitor=(11.3, 11.3),
+                  inverters=[(0.84, 0.18, 0.42, 0.15)] * 2, resistor=(5.2, 4.7), capacitor=(12.0, 12.0),
                   ports=("VDD", "VSS", "PLS_NB", "HOLD", "GN"), gate_on_top_plate=True)
     return mirrored(cell)
 
@@ -575,30 +575,32 @@ FORMER_SLOTS = [
     ((0.42, 1.0, ["IBIAS", "diode_s"], "IBIAS"), None),
     ((0.84, 0.15, ["diode_s", "VSS"], "en"), (0.42, 1.0, ["IBIAS", "VDD"], "en")),
     # starve legs next to the diode to keep IBIAS short, then their footers
-    ((0.42, 0.5, ["starve", "base_s"], "IBIAS"), None),
-    ((0.42, 0.5, ["starve", "leg0_s"], "IBIAS"), None),
-    ((0.42, 0.5, ["leg1_s", "starve", "leg1_s"], "IBIAS"), None),
+    ((0.55, 0.5, ["starve", "base_s"], "IBIAS"), None),
+    ((0.55, 0.5, ["starve", "leg0_s"], "IBIAS"), None),
+    ((0.55, 0.5, ["leg1_s", "starve", "leg1_s"], "IBIAS"), None),
     ((0.84, 0.15, ["base_s", "VSS"], "VDD"), None),
     ((0.84, 0.15, ["leg0_s", "VSS"], "code0_b"), None),
     ((1.68, 0.15, ["leg1_s", "VSS"], "code1_b"), None),
     # delay line
     ((0.42, 0.15, ["VSS", "line1"], "fire_i"), (0.84, 0.2, ["VDD", "line1"], "fire_i")),
     ((1.0, 0.15, ["starve", "line2"], "line1"), (1.0, 0.2, ["VDD", "line2"], "line1")),
-    ((0.42, 1.0, ["VSS", "VSS"], "line2"), None),
+    ((0.42, 0.3, ["VSS", "VSS"], "line2"), None),
     ((1.0, 0.15, ["VSS", "line_b"], "line2"), (2.0, 0.2, ["VDD", "line_b"], "line2")),
+    ((0.84, 0.15, ["VSS", "line_bn"], "line_b"), (1.68, 0.2, ["VDD", "line_bn"], "line_b")),
+    ((1.5, 0.15, ["VSS", "line_bb"], "line_bn"), (3.0, 0.2, ["VDD", "line_bb"], "line_bn")),
     # positive NOR3, its pfets in series from VDD
     ((0.42, 0.15, ["VSS", "nor_p"], "pol_b"), (2.0, 0.2, ["VDD", "norp_1"], "pol_b")),
-    ((1.0, 0.15, ["VSS", "nor_p"], "line_b"), (2.0, 0.2, ["norp_1", "norp_2"], "line_b")),
+    ((1.0, 0.15, ["VSS", "nor_p"], "line_bb"), (2.0, 0.2, ["norp_1", "norp_2"], "line_bb")),
     ((0.42, 0.15, ["VSS", "nor_p"], "fire_i"), (2.0, 0.2, ["norp_2", "nor_p"], "fire_i")),
     # negative NOR3
     ((0.42, 0.15, ["VSS", "nor_n"], "pol_i"), (2.0, 0.2, ["VDD", "norn_1"], "pol_i")),
-    ((1.0, 0.15, ["VSS", "nor_n"], "line_b"), (2.0, 0.2, ["norn_1", "norn_2"], "line_b")),
+    ((1.0, 0.15, ["VSS", "nor_n"], "line_bb"), (2.0, 0.2, ["norn_1", "norn_2"], "line_bb")),
     ((0.42, 0.15, ["VSS", "nor_n"], "fire_i"), (2.0, 0.2, ["norn_2", "nor_n"], "fire_i")),
     # drivers
     ((1.2, 0.15, ["VSS", "drvp_b"], "nor_p"), (3.0, 0.2, ["VDD", "drvp_b"], "nor_p")),
     ((2.0, 0.15, ["VSS", "PLS_P"], "drvp_b"), (3.5, 0.2, ["VDD", "PLS_P", "VDD"], "drvp_b")),
     ((1.2, 0.15, ["VSS", "drvn_b"], "nor_n"), (3.0, 0.2, ["VDD", "drvn_b"], "nor_n")),
-    ((1.68, 0.15, ["VSS", "drvn"], "drvn_b"), (3.0, 0.2, ["VDD", "drvn", "VDD"], "drvn_b")),
+    ((1.8, 0.15, ["VSS", "drvn"], "drvn_b"), (3.0, 0.2, ["VDD", "drvn", "VDD"], "drvn_b")),
     ((2.0, 0.15, ["VSS", "PLS_NB", "VSS"], "drvn"), (3.5, 0.2, ["VDD", "PLS_NB", "VDD", "PLS_NB", "VDD"], "drvn")),
 ]
 
@@ -606,23 +608,24 @@ FORMER_SLOTS = [
 FORMER_TRACKS = {
     "lower": [
         ["fire_b", "fire_i", "pol_b", "pol_i", "en_b", "en", "code0_b", "code1_b", "IBIAS", "diode_s", "base_s",
-         "line1", "line2", "line_b", "nor_p", "nor_n", "drvp_b", "PLS_P", "drvn_b", "drvn", "PLS_NB"],
+         "line1", "line2", "line_b", "line_bn", "line_bb", "nor_p", "nor_n", "drvp_b", "PLS_P", "drvn_b", "drvn",
+         "PLS_NB"],
         ["starve"],
         ["leg0_s"],
         ["leg1_s"],
     ],
     "middle": [
-        ["FIRE", "POL", "BIAS_EN", "CODE0", "CODE1", "IBIAS", "line1", "line_b", "drvp_b", "drvn_b"],
+        ["FIRE", "POL", "BIAS_EN", "CODE0", "CODE1", "IBIAS", "line1", "line_b", "line_bb", "drvp_b", "drvn_b"],
         ["fire_b", "en_b", "code0_b", "line2", "nor_p", "drvn"],
         ["fire_i"],
         ["pol_b", "nor_n"],
         ["pol_i"],
         ["en"],
-        ["code1_b"],
+        ["code1_b", "line_bn"],
     ],
     "upper": [
         ["fire_b", "fire_i", "pol_b", "pol_i", "en_b", "en", "code0_b", "code1_b", "IBIAS", "line1", "line2", "line_b",
-         "nor_p", "nor_n", "drvp_b", "PLS_P", "drvn_b", "drvn", "PLS_NB"],
+         "line_bn", "line_bb", "nor_p", "nor_n", "drvp_b", "PLS_P", "drvn_b", "drvn", "PLS_NB"],
         ["norp_1", "norn_1"],
         ["norp_2", "norn_2"],
     ],

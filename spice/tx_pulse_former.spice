@@ -31,7 +31,7 @@ xmp_lineup IBIAS en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as
 
 * delay line
 * The legs sit on the starve node below the line2 switch. Their fingers are short (L 0.5 against the diode's 1), which
-* gives about 18 uA per finger from little gate area: four legs at L 1 put so much gate on IBIAS that the width was
+* gives about 23 uA per 0.55 um finger from little gate area: four legs at L 1 put so much gate on IBIAS that the width was
 * 10% narrow with FIRE 2 ns after BIAS_EN. line2 must carry several times the capacitance of the starve node, so the
 * charge it shares with that node is small and most of the width is set by the starve current. In the layout the
 * wiring gives most of it, and xmn_load trims the width.
@@ -39,31 +39,40 @@ xmn_line1 line1 fire_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1
 xmp_line1 line1 fire_i VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ raises the line2 switch
 xmp_line2 line2 line1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only resets the node at FIRE rise
 xmn_line2 line2 line1 starve VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ line2 switch, starved from below
-xmn_base starve IBIAS base_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0756 as=0.1218 pd=0.78 ps=1.42 $ one finger, always on
+xmn_base starve IBIAS base_s VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.5 nf=1 ad=0.099 as=0.1595 pd=0.91 ps=1.13 $ one finger, always on
 xmn_base_foot base_s VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ always on, matches the diode footer drop
-xmn_leg0 starve IBIAS leg0_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0756 as=0.1218 pd=0.78 ps=1.42 $ one finger
+xmn_leg0 starve IBIAS leg0_s VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.5 nf=1 ad=0.099 as=0.1595 pd=0.91 ps=1.13 $ one finger
 xmn_leg0_foot leg0_s code0_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ on while CODE0 is low
-xmn_leg1_1 starve IBIAS leg1_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78 $ two fingers on one drain, so a code step of 2 against 1
-xmn_leg1_2 starve IBIAS leg1_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78 $ unit finger
+xmn_leg1_1 starve IBIAS leg1_s VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.5 nf=1 ad=0.099 as=0.099 pd=0.91 ps=0.91 $ two fingers on one drain, so a code step of 2 against 1
+xmn_leg1_2 starve IBIAS leg1_s VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.5 nf=1 ad=0.099 as=0.099 pd=0.91 ps=0.91 $ unit finger
 xmn_leg1_foot leg1_s code1_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ on while CODE1 is low
-xmn_load VSS line2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets code 1 to about 330 ps on the extracted layout, where the shapers need it
+xmn_load VSS line2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trims code 1 to about 345 ps on the extracted layout
 xmn_line3 line_b line2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives both NOR3
 xmp_line3 line_b line2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x the nfet
 
+* line_b buffer
+* Each NOR3 ends its pulse where line_b crosses its own pull-down's threshold. line_b follows the starved
+* node and rises slowly, so that threshold's mismatch moved PLS_P against PLS_NB by tens of ps and the pair
+* charge by up to 0.1 pC. Two inverters sharpen the edge that both NOR3 gates see.
+xmn_lineb1 line_bn line_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light load on line_b
+xmp_lineb1 line_bn line_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x the nfet
+xmn_lineb2 line_bb line_bn VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives both NOR3 gate pairs
+xmp_lineb2 line_bb line_bn VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2x the nfet
+
 * positive NOR3
 xmp_norp1 norp_1 pol_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series, wide for a fast pulse start
-xmp_norp2 norp_2 line_b norp_1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series
+xmp_norp2 norp_2 line_bb norp_1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series
 xmp_norp3 nor_p fire_i norp_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ last to switch, so nearest the output
 xmn_norp1 nor_p pol_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xmn_norp2 nor_p line_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ends the pulse on the slow line_b edge; at 0.42 its threshold mismatch moved the width by 11 ps
+xmn_norp2 nor_p line_bb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ends the pulse on the slow line_b edge; at 0.42 its threshold mismatch moved the width by 11 ps
 xmn_norp3 nor_p fire_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * negative NOR3
 xmp_norn1 norn_1 pol_i VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series, wide for a fast pulse start
-xmp_norn2 norn_2 line_b norn_1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series
+xmp_norn2 norn_2 line_bb norn_1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series
 xmp_norn3 nor_n fire_i norn_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ last to switch, so nearest the output
 xmn_norn1 nor_n pol_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xmn_norn2 nor_n line_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xmn_norp2
+xmn_norn2 nor_n line_bb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xmn_norp2
 xmn_norn3 nor_n fire_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * PLS_P driver
@@ -75,7 +84,7 @@ xmp_drvp2 PLS_P drvp_b VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.2 nf=2 ad=1.015 a
 * PLS_NB driver
 xmn_drvn1 drvn_b nor_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ same load as the positive NOR3
 xmp_drvn1 drvn_b nor_n VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as xmp_drvp1
-xmn_drvn2 drvn drvn_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ fanout of about three
+xmn_drvn2 drvn drvn_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ sets PLS_NB about 4% wider than PLS_P, which the negative pulse needs for equal charge
 xmp_drvn2 drvn drvn_b VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ rise as fast as the fall, otherwise PLS_NB comes out 20% narrow
 xmn_drvn3 PLS_NB drvn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ fall under 60 ps into 35 fF
 xmp_drvn3 PLS_NB drvn VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.2 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ rise under 60 ps into 35 fF

@@ -9,10 +9,10 @@ xmh2p clamp_g hold_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.243
 
 * switch and resistor
 xmsw sw PLS_NB VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.18 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ narrow so its drop follows the pfet like the GP diode, which halves the skew-corner balance; L 0.18 because it sees VDD at idle
-xr sw GN VSS sky130_fd_pr__res_high_po w=4.6 l=4.7 $ about 0.6 mA into the diode at tt, 3.2 mA out at ratio 5
+xr sw GN VSS sky130_fd_pr__res_high_po w=5.2 l=4.7 $ about 0.6 mA into the diode at tt, 3.2 mA out at ratio 5
 
 * speed-up capacitor
-xcs GN sw sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3 $ about 270 fF; more narrows the negative lobe at ss_cold
+xcs GN sw sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 300 fF; sets the negative pulse's charge against the positive one
 
 * clamp
 xmcl GN clamp_g VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds GN against leakage only
