@@ -1,15 +1,16 @@
-* tx_output bench: peak current out of OUT, the output stage driven by the shapers
+* tx_output bench: peak current out of OUT, the output stage driven by the shapers and the pulse former
 .param vdd=1.8
 .include bench_network.inc
 .include logic_buffers.inc
 .include pulse_symbols.inc
-.include pls_drive.inc
+.include ../spice/tx_pulse_former.spice
 .include ../spice/tx_shaper_p.spice
 .include ../spice/tx_shaper_n.spice
 .include ../spice/tx_midrail.spice
 .include ../spice/tx_output.spice
 
 * the leaves wired as in ustpulse_tx
+xformer vdd 0 ibias bias_en fire pol code0 code1 pls_p pls_nb tx_pulse_former
 xshaper_p vdd 0 pls_p hold gp tx_shaper_p
 xshaper_n vdd 0 pls_nb hold gn tx_shaper_n
 xoutput vdd 0 gp gn out tx_output
@@ -23,7 +24,7 @@ cw_out out 0 10f $ route from the drain strap to the pad
 .control
 set num_threads=1
 save v(vdd) v(out) v(ant) i(vsense_couple)
-tran 10p 100n 0 10p
+tran 10p 110n 0 5p
 
 * A measure that fails keeps its old value and one on an empty window reads 0, so each is given
 * a value out of range first and its time is checked against its window.

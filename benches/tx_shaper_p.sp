@@ -1,14 +1,15 @@
-* tx_shaper_p bench: the positive shaper between the switch drivers and the output stage
+* tx_shaper_p bench: the positive shaper between the pulse former and the output stage
 .param vdd=1.8
 .include bench_network.inc
 .include logic_buffers.inc
 .include pulse_symbols.inc
-.include pls_drive.inc
+.include ../spice/tx_pulse_former.spice
 .include ../spice/tx_shaper_n.spice
 .include ../spice/tx_output.spice
 .include ../spice/tx_midrail.spice
 
 * chain as in ustpulse_tx, with the shaper under test by name
+xformer vdd 0 ibias bias_en fire pol code0 code1 pls_p pls_nb tx_pulse_former
 xdut vdd 0 pls_p hold gp tx_shaper_p
 xshaper_n vdd 0 pls_nb hold gn tx_shaper_n
 xoutput vdd 0 gp gn out tx_output
@@ -23,7 +24,7 @@ vsettled_out out_settled 0 {vdd/2}
 .control
 set num_threads=1
 save v(vdd) v(out) v(gp) v(gp_settled) v(pls_p) i(vsense_couple)
-tran 10p 45n 0 10p
+tran 10p 45n 0 5p
 
 * A measure that fails keeps its old value, so each is given a value out of range first
 * and checked against its window.
