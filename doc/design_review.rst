@@ -65,7 +65,7 @@ The plan of ustpulse was reviewed before any circuit existed, by hand calculatio
    * - 11
      - Equal peaks did not carry equal charge. The first cut's positive pulse moved 1.00 pC into the coupling capacitor at tt and the negative 0.80 pC, because the PMOS diode recharges GP more slowly than the NMOS diode discharges GN. A balanced pair then left +0.10 to +0.35 pC, so at 1 Mpulse/s OUT settled 0.06 to 0.14 V above mid-rail, where the L 0.15/0.17 um output pair's drain conductance pushed the balance at sf_low to about 21%.
      - high
-     - The pair charge is budgeted with the peaks. The output NMOS and its diode are lengthened, the PMOS mirror runs at a lower ratio than the NMOS mirror so that its diode returns less charge through the output, and the resistors and MIM capacitors are set for equal peaks. The output pair's lengths cut its drain conductance.
+     - The pair charge is budgeted with the peaks. The PMOS mirror runs at ratio 3 (L 0.2 um) and the NMOS mirror at ratio 5 (L 0.3 um), so that the PMOS diode returns less of its charge through OUT, and the resistors and MIM capacitors are set for equal peaks and equal charge. The two lengths cut the output pair's drain conductance to about half (PMOS) and a third (NMOS) of the first cut's. Under mismatch the two NOR3 gates of the pulse former ended their pulses at different points of the slow line_b edge, so line_b is now buffered and both gates take the sharp edge.
      - pulse bench: ``settled_offset`` at every corner and ``settled_offset_mismatch`` over 20 samples at tt (pair charge printed as ``pair_charge_pc``); pulse_offset benches (offset rows on peak and balance)
    * - 12
      - The energy rows came from the energy bench's own wiring of the five leaves, so a wiring slip in ustpulse_tx would not move them.
@@ -75,7 +75,7 @@ The plan of ustpulse was reviewed before any circuit existed, by hand calculatio
    * - 13
      - A longer output PMOS adds gate capacitance on GP, which weakens the MIM's kick, costs the positive peak at ss_cold and raises the positive pulse's charge and energy.
      - high
-     - The PMOS goes from L 0.17 to 0.2 um only, with its MIM capacitor enlarged and its mirror ratio lowered, and the charge, the ss_cold peak and the energy are re-measured together.
+     - The PMOS goes from L 0.17 to 0.2 um only, its mirror ratio drops from 4 to 3 and its MIM capacitor grows to 18 x 18 um, and the charge, the ss_cold peak and the energy are re-measured together on the extracted leaves.
      - pulse bench at ss_cold (peak_pos), ``settled_offset``, energy rows
    * - 14
      - A settled-offset bound of 150 mV would use the whole range that the offset rows verify, with nothing left for the random wander of OUT (about 28 mV sigma at 1 Mpulse/s), a running data imbalance or device mismatch.
@@ -85,7 +85,7 @@ The plan of ustpulse was reviewed before any circuit existed, by hand calculatio
    * - 15
      - A diode in a shaper leaf cannot be interdigitated with the output device it mirrors in tx_output, because each leaf is drawn and compared with its own schematic and the top level is not drawn. The first cut's PMOS fingers also had no common unit.
      - medium
-     - The diode-connected loads move into tx_output, whose ports are unchanged, and each mirror gets one finger width. The shaper benches load each shaper with tx_output.
+     - The diode-connected loads move into tx_output, whose ports are unchanged. Each mirror is one array of 6 um fingers (PMOS 10 diode and 30 output fingers, NMOS 2 and 10), with the diode fingers spread among the output fingers and dummies at both ends. The shaper benches load each shaper with tx_output.
      - LVS of tx_output, tx_shaper_p and tx_shaper_n; pulse bench
    * - 16
      - A model refitted at each corner from the same netlist as the 8-symbol run moves with any static circuit slip, so a planted fault of that kind never fails the model rows.

@@ -9,7 +9,7 @@ xmh2p clamp_g hold_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.243
 
 * switch and resistor
 xmsw sw PLS_NB VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.18 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ narrow so its drop follows the pfet like the GP diode, which halves the skew-corner balance; L 0.18 because it sees VDD at idle
-xr sw GN VSS sky130_fd_pr__res_high_po w=5.2 l=4.7 $ about 0.6 mA into the diode at tt, 3.2 mA out at ratio 5
+xr sw GN VSS sky130_fd_pr__res_high_po w=7.9 l=4.7 $ wide enough to centre the pair charge at tt (+0.007 pC); the negative peak then sits up to 9% above the positive at ss_cold
 
 * speed-up capacitor
 xcs GN sw sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 300 fF; sets the negative pulse's charge against the positive one

@@ -16,41 +16,75 @@ ustpulse is an impulse-radio UWB transmitter macro for a SKY130 body-sensor chip
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE with junction areas and estimated wire loads, simulated in ngspice 45), from the run `signoff run signoff/ustpulse.toml` of this revision. Nothing is drawn or extracted yet, and the real-number model does not exist yet. The worst value over the five corners is given, with its corner.
+The figures below come from the run `signoff run signoff/ustpulse.toml` of this revision. The four drawn leaves (tx_pulse_former, tx_shaper_p, tx_shaper_n, tx_output) are simulated from their layouts as Magic extracts them, with capacitance only. tx_midrail, the estimated wire loads between the leaves in ustpulse_tx, and the kit buffers of the benches are simulated from their schematics. For that reason signoff's table marks every row "on the schematic", although each run's cells.spice shows the four leaves "extracted by Magic". The worst value over the five corners is given, with its corner. The real-number model does not exist yet.
 
-| Row | Limit | Worst | Unit | Corner | Range over corners | Status |
+| Row | Limit | Worst | Unit | Where | Range | Status |
 |---|---|---|---|---|---|---|
-| Link, 32-bit pattern (tx_pattern) | at least 32 | 32 | bits | tt | 32 to 32 | met on the schematic |
-| Width, positive (width_pos) | at least 150, at most 600 | 207.49 | ps | ff_hot | 207.49 to 229.57 | met on the schematic |
-| Width, negative (width_neg) | at least 150, at most 600 | 208.05 | ps | ss_cold | 208.05 to 217.58 | met on the schematic |
-| Peak, positive (peak_pos) | at least 75 | 85.566 | mV | ss_cold | 85.566 to 214.64 | met on the schematic |
-| Peak, negative (peak_neg) | at least 75 | 95.096 | mV | ss_cold | 95.096 to 207.16 | met on the schematic |
-| Gaussian fit, positive (fit_pos) | at least 0.85 | 0.97542 |  | tt | 0.97542 to 0.97976 | met on the schematic |
-| Gaussian fit, negative (fit_neg) | at least 0.85 | 0.96217 |  | ff_hot | 0.96217 to 0.97716 | met on the schematic |
-| Balance (peak_balance) | at most 20 | 14.696 | % | sf_low | 1.0232 to 14.696 | met on the schematic |
-| Balance, 20 mismatch samples at tt (peak_balance_mismatch) | at most 20 | 3.6957 | % | tt sample 3 | 0.25707 to 3.6957 | met on the schematic |
-| Energy, positive pulse at tt (energy_pos) | at most 4 | 2.2831 | pJ | tt | 2.2831 to 2.2831 | met on the schematic |
-| Energy, negative pulse at tt (energy_neg) | at most 4 | 2.023 | pJ | tt | 2.023 to 2.023 | met on the schematic |
-| Average power at 1 Mpulse/s, tt (average_power) | at most 5 | 2.5526 | uW | tt | 2.5526 to 2.5526 | met on the schematic |
-| Idle current (idle_current) | at most 500 | 323.89 | nA | ff_hot | 161.03 to 323.89 | met on the schematic |
-| Balance, OUT 0.15 V above mid-rail | at most 20 | 30.999 | % | sf_low | 1.098 to 30.999 | missed on the schematic |
-| Balance, OUT 0.15 V below mid-rail | at most 20 | 26.764 | % | fs_low | 0.20643 to 26.764 | missed on the schematic |
-| Idle current after a burst (idle_current_after_burst) | at most 500 | 325.08 | nA | ff_hot | 161.19 to 325.08 | met on the schematic |
+| Link, 32-bit pattern (tx_pattern) | at least 32 | 32 | bits | tt | 32 to 32 | met |
+| Width, positive (width_pos) | 150 to 600 | 196.2 | ps | ff_hot | 196.2 to 215.6 | met |
+| Width, negative (width_neg) | 150 to 600 | 187.0 | ps | sf_low | 187.0 to 219.7 | met |
+| Peak, positive (peak_pos) | at least 75 | 90.9 | mV | ss_cold | 90.9 to 221.1 | met |
+| Peak, negative (peak_neg) | at least 75 | 99.4 | mV | ss_cold | 99.4 to 223.8 | met |
+| Gaussian fit, positive (fit_pos) | at least 0.85 | 0.979 | | sf_low | 0.979 to 0.987 | met |
+| Gaussian fit, negative (fit_neg) | at least 0.85 | 0.987 | | ff_hot | 0.987 to 0.990 | met |
+| Balance (peak_balance) | at most 20 | 9.3 | % | ss_cold | 0.2 to 9.3 | met |
+| Balance, 20 mismatch samples at tt | at most 20 | 4.8 | % | tt sample 8 | 0.5 to 4.8 | met |
+| Energy, positive pulse (energy_pos) | at most 4 | 3.03 | pJ | tt | | met |
+| Energy, negative pulse (energy_neg) | at most 4 | 2.71 | pJ | tt | | met |
+| Average power at 1 Mpulse/s (average_power) | at most 5 | 3.27 | uW | tt | | met |
+| Idle current (idle_current) | at most 500 | 320 | nA | ff_hot | 161 to 320 | met |
+| Idle current after a burst | at most 500 | 321 | nA | ff_hot | 161 to 321 | met |
+| Balance, OUT 0.15 V above mid-rail | at most 20 | 16.6 | % | ss_cold | 7.2 to 16.6 | met |
+| Balance, OUT 0.15 V below mid-rail | at most 20 | 6.8 | % | fs_low | 0.7 to 6.8 | met |
+| Peaks with OUT 0.15 V off mid-rail | at least 75 | 87.1 | mV | ss_cold, above | | met |
+| Widths, 20 mismatch samples at tt | 150 to 600 | 189.5 | ps | tt sample 11, positive | 189.5 to 238.7 | met |
+| Peaks, 20 mismatch samples at tt | at least 75 | 152.7 | mV | tt sample 5, positive | 152.7 to 163.1 | met |
+| Settled offset (project row) | at most 75 | 30.1 | mV | sf_low | 1.3 to 30.1 | met |
+| Settled offset, 20 mismatch samples at tt (project row) | at most 75 | 70.2 | mV | tt sample 20 | 2.4 to 70.2 | met |
+| Energy split against the macro (project row) | at most 2 | 0.00 | % | tt | | met |
+| Stretch: positive pulse energy | at most 2 | 3.03 | pJ | tt | | missed (stretch) |
+| Stretch: negative pulse energy | at most 2 | 2.71 | pJ | tt | | missed (stretch) |
 
-The model, logic-bench and flow rows are not measured yet, and the two balance rows with OUT started off mid-rail are missed at the skewed corners. Both stand in `signoff/pending`. The timing control's own energy per symbol is not yet reported.
+The model, logic-bench and flow rows are not measured yet. They stand in `signoff/pending` with the two stretch rows on energy. The full table of every corner and sample is written by each run to `build/signoff/ustpulse/spec/table.md`, and the figures to `values.csv` beside it.
 
-The full table of every corner is written by each run to `build/signoff/ustpulse/spec/table.md`. Rows that are not met, and parts not built yet, are listed in `signoff/pending`.
+Each drawn leaf also has its own configuration, with zero DRC errors, an LVS match and one row on the leaf alone (`signoff run signoff/LEAF.toml`, leaves extracted, worst corner ss_cold for every row):
+
+| Leaf | Row | Limit | Worst |
+|---|---|---|---|
+| tx_pulse_former | PLS_P and PLS_NB width at code 1, loaded with both shapers | 180 to 450 ps | 417 ps (PLS_P), 447 ps (PLS_NB) |
+| tx_shaper_p | peak positive output current into the antenna network, driven by the extracted former, loaded by tx_output | at least 1.7 mA | 2.06 mA |
+| tx_shaper_n | peak negative output current, the same way | at least 1.7 mA | 2.30 mA |
+| tx_output | peak output current of both polarities, GP and GN driven by the shapers | at least 1.7 mA | 1.96 mA (positive) |
+
+### Energy by block
+
+The energy bench carries a second copy of the macro wired leaf by leaf, with one supply sense per leaf (energy run at tt, leaves extracted). The output stage's share is given less VDD dQ/2 for the charge that the pulse leaves in the coupling capacitor, so the column sums to the pulse energy.
+
+| Block | Positive pulse (pJ) | Negative pulse (pJ) |
+|---|---|---|
+| tx_pulse_former | 0.70 | 0.84 |
+| IBIAS (gated bias) | 0.38 | 0.38 |
+| tx_shaper_p | 0.34 | 0.04 |
+| tx_shaper_n | 0.03 | 0.53 |
+| tx_output, less VDD dQ/2 | 1.58 | 0.92 |
+| Total | 3.03 | 2.71 |
+
+### Settled offset and pulse rate
+
+With alternating data, each pulse pair leaves a small net charge in the coupling capacitor (`pair_charge_pc`, -0.002 to +0.029 pC over the corners), and OUT settles where the divider returns it. At 1 Mpulse/s the settled offset stays within 75 mV at every corner, with the worst figure of 30.1 mV at sf_low. The offset scales with the pulse rate, so the highest sustained rate at which it stays within 75 mV is 2.49 Mpulse/s, set by sf_low (`highest_rate_mpps`, pulse run, leaves extracted). Under device mismatch the worst of the 20 samples at tt (70.2 mV at 1 Mpulse/s) lowers this to 1.07 Mpulse/s.
+
+The crossings of supply, temperature and passives that the corners leave out are run by `make crossings` and recorded in doc/crossings.md. Every row is met there.
 
 ## Blocks
 
 | Block | File | Function |
 |---|---|---|
-| tx_pulse_former | spice/tx_pulse_former.spice | input buffers, gated bias, current-starved inverted delay line with width code, one NOR3 per polarity, switch drivers |
-| tx_shaper_p | spice/tx_shaper_p.spice | RC shaper into a diode-connected PMOS, clamp of GP while HOLD is high |
-| tx_shaper_n | spice/tx_shaper_n.spice | the complementary shaper into a diode-connected NMOS, clamp of GN |
-| tx_output | spice/tx_output.spice | common-source PMOS and NMOS with drains tied at OUT |
+| tx_pulse_former | spice/tx_pulse_former.spice | input buffers, gated bias, current-starved inverted delay line with width code, buffered line_b, one NOR3 per polarity, switch drivers |
+| tx_shaper_p | spice/tx_shaper_p.spice | switch, res_high_po and MIM capacitor into GP, clamp of GP while HOLD is high |
+| tx_shaper_n | spice/tx_shaper_n.spice | the complementary shaper into GN, clamp of GN |
+| tx_output | spice/tx_output.spice | the GP and GN diodes and the common-source PMOS and NMOS with drains tied at OUT (mirror ratios 3 and 5) |
 | tx_midrail | spice/tx_midrail.spice | res_xhigh_po divider of 8 Mohm that holds OUT at VDD/2 |
-| ustpulse_tx | spice/ustpulse_tx.spice | top level of the macro |
+| ustpulse_tx | spice/ustpulse_tx.spice | top level of the macro, with the estimated wire loads between the leaves |
 | ustpulse_ctrl | rtl/ustpulse_ctrl.sv | symbol timing control, described in doc/timing_control.md |
 
 The width code is a static pin. Code 1 (CODE0 high, CODE1 low) is nominal, 0 is the narrowest and 3 the widest. POL high sends a positive pulse.
@@ -59,9 +93,24 @@ Each symbol lasts 50 ns (five cycles of 100 MHz). The control raises BIAS_EN and
 
 The sizes come from the gm/ID table `doc/tables/gmid.csv` and the starved-inverter delay table `doc/tables/inverter_delay.csv`, both generated by the scripts in `tools/` from ngspice sweeps (`make tables`).
 
+## Layout
+
+`layout/leaves.py` draws the four leaves with gdstk into build/gds (`make layout`). GDS is built, never committed. Transistors are drawn from the kit's layers by one device function, and the resistors and MIM capacitors are the kit's devices. Placement and wiring are written out for each cell.
+
+| Leaf | Size (um) | Drawn |
+|---|---|---|
+| tx_output | 38.4 x 9.5 | each mirror as one array of 6 um fingers, the diode fingers spread among the output fingers, dummies at both ends, tap ring around each half |
+| tx_shaper_p | 31.6 x 18.5 | switch, res_high_po w 2.4 l 1.2, MIM 18 x 18 um, clamp and HOLD inverters |
+| tx_shaper_n | 29.5 x 12.6 | switch, res_high_po w 7.9 l 4.7, MIM 12 x 12 um, clamp and HOLD inverters |
+| tx_pulse_former | 62.7 x 18.1 | one row of NMOS and one of PMOS, met2 channels between them |
+
+Every port is labelled on metal in the top cell, and each leaf has one VSS. `make plots` draws the pictures in doc/plots from the built GDS.
+
+![tx_output](doc/plots/layout_tx_output.png)
+
 ## Running it
 
-The project needs ngspice 45 with its XSPICE d_cosim and Icarus interface, Icarus Verilog, Python 3 with venv, and the sign-off command `signoff`, which judges every row against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs ngspice 45 with its XSPICE d_cosim and Icarus interface, Icarus Verilog, Magic, netgen and KLayout for the drawn leaves, Python 3 with venv (the packages in requirements.txt, gdstk among them), the SKY130 kit under $PDK_ROOT, and the sign-off command `signoff`, which judges every row against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 On a fresh machine two commands do all the set-up:
 
@@ -71,6 +120,8 @@ make test     # the tests: pytest on the measurement code, then signoff run on e
 ```
 
 `make link` prints `bits_correct`. `.ci/run` installs the packages that the project uses and runs `make test`, then prints `signoff/pending` and its wall time.
+
+The sign-off configurations are signoff/ustpulse.toml (every row of the specification, on the macro) and one configuration of kind analog for each drawn leaf (signoff/tx_output.toml, tx_shaper_p.toml, tx_shaper_n.toml, tx_pulse_former.toml), which runs DRC, LVS, extraction and the leaf's own row. `make crossings` runs the crossings outside CI.
 
 ## Benches
 
@@ -82,12 +133,15 @@ make test     # the tests: pytest on the measurement code, then signoff run on e
 | energy | benches/energy.sp | the same two symbols into an instance of ustpulse_tx, then the clock stopped, next to a second copy wired leaf by leaf (benches/energy_split.inc) |
 | idle | benches/idle.sp | the clock stopped from the start |
 | idle_burst | benches/idle_burst.sp | four bits, then the clock stopped as soon as busy is low |
+| former | benches/tx_pulse_former.sp | the former alone at code 1, loaded with both shapers and tx_output, OUT held at mid-rail; PLS_P and PLS_NB widths at half supply |
+| drive | benches/tx_shaper_p.sp, tx_shaper_n.sp | one shaper driven by the extracted former and loaded by tx_output into the antenna network; peak output current |
+| output_current | benches/tx_output.sp | tx_output driven by both shapers and the former; peak current of each polarity |
 
 Logic signals reach the macro through sky130_fd_sc_hd__buf_2 cells on a supply of their own. IBIAS comes from a 10 uA reference through a kit PMOS mirror. The antenna network is a 1 nF coupling capacitor, 50 ohm, and a 100 nH shunt with 21 ohm in series.
 
 A bit counts as correct only when the largest excursion in its slot has the expected sign and at least 37.5 mV, and no other excursion in the slot exceeds a third of it. The energy of a pulse is the charge that enters the VDD and IBIAS pins over its 50 ns slot, times VDD, less the idle draw over the slot, and less VDD dQ/2 for the signed charge dQ that the pulse moved into the coupling capacitor, which the divider returns later. The energy rows come from the pins of the ustpulse_tx instance. The second copy in the energy bench has its own buffers, reference mirror and antenna network, and one supply sense per leaf, and gives the energy by block. Its body must be kept equal to ustpulse_tx when the leaves change, and `split_difference_pct` (the larger over the two pulses of the difference between the two copies' pulse energies, over the macro's) shows when the two have drifted apart.
 
-The settled offset is the level that OUT drifts to when the two polarities move unequal charge. The charge of each pulse is the coupling capacitance times the change of v(out) - v(ant) from just before its pulse window to the end of its slot. The pair's sum (`pair_charge_pc`), times 0.5 MHz (one pair per 2 us at 1 Mpulse/s), times the divider's Thevenin resistance gives `settled_offset_mv`. The Thevenin resistance is a quarter of the replica divider's VDD over its current, with the temperature term below applied, and the output stage's own feedback is left out. For example, 0.2 pC a pair through 2 Mohm settles at 200 mV.
+The settled offset is the level that OUT drifts to when the two polarities move unequal charge. The charge of each pulse is the coupling capacitance times the change of v(out) - v(ant) from just before its pulse window to the end of its slot. The pair's sum (`pair_charge_pc`), times 0.5 MHz (one pair per 2 us at 1 Mpulse/s), times the divider's Thevenin resistance gives `settled_offset_mv`. The Thevenin resistance is a quarter of the replica divider's VDD over its current, with the temperature term below applied, and the output stage's own feedback is left out. For example, 0.2 pC a pair through 2 Mohm settles at 200 mV. The offset scales with the pulse rate, so `highest_rate_mpps` is 1 Mpulse/s times 75 mV over the settled offset.
 
 Idle current is the VDD pin current plus the IBIAS pin current, averaged over a transient with the clock stopped, plus the temperature term of the divider that ngspice leaves out of res_xhigh_po (printed as `divider_term_na`). Every measurement script fails when OUT does not start within 5% of VDD/2 (or of its intended offset).
 
@@ -95,4 +149,6 @@ Idle current is the VDD pin current plus the IBIAS pin current, averaged over a 
 
 - doc/design_review.rst: the findings of the design review, with the test or run that covers each.
 - doc/timing_control.md: the timing control and its co-simulation harness.
+- doc/crossings.md: the crossings of supply, temperature and passives outside the five corners.
+- doc/plots/: the layout pictures, drawn by tools/plots.py.
 - doc/notes/: one short note for each design failure met on the way, with its cause and fix.
