@@ -254,6 +254,14 @@ def symbol_sources(bits):
     ])
 
 
+def read_transistor(folder, name, vdd):
+    """v(ant) and v(out) of a transistor run, after checking that OUT starts at mid-rail."""
+    table = waveform.read(pathlib.Path(folder) / f"{name}.txt", ["v(ant)", "v(out)"])
+    if not waveform.out_start_ok(float(table["v(out)"][0]), vdd / 2, vdd, prefix=f"{name}_"):
+        raise waveform.WaveformError(f"OUT of the {name} run starts off mid-rail")
+    return table
+
+
 def run(command, folder, log_name):
     """Run one simulation in the run folder, its output in log_name. Fails on a non-zero exit or an error line."""
     log = folder / log_name
@@ -299,9 +307,7 @@ def main():
         extra_parts=("divider_replica.inc",),
         extra_saves="i(vsense_replica) v(replica_vdd) v(replica_out) v(sheet)",
         extra_control=f".include {ROOT / 'benches' / 'settled_offset.inc'}\necho \"coupling=$&coupling\" > coupling.txt"))
-    single = waveform.read(folder / "single.txt", ["v(ant)", "v(out)"])
-    if not waveform.out_start_ok(float(single["v(out)"][0]), vdd / 2, vdd, prefix="single_"):
-        raise waveform.WaveformError("OUT of the single-pulse run starts off mid-rail")
+    single = read_transistor(folder, "single", vdd)
     coupling = waveform.settings(folder / "coupling.txt", ["coupling"])["coupling"]
     if coupling <= 0:
         raise waveform.WaveformError(f"coupling capacitance {coupling:.4g} F")
@@ -315,9 +321,7 @@ def main():
     run_ngspice(folder, "train", transistor_deck(
         "ustpulse model bench: eight symbols of the whole chain", header, netlist,
         symbol_sources(PATTERN), TRAIN_STOP, "train"))
-    train = waveform.read(folder / "train.txt", ["v(ant)", "v(out)"])
-    if not waveform.out_start_ok(float(train["v(out)"][0]), vdd / 2, vdd, prefix="train_"):
-        raise waveform.WaveformError("OUT of the eight-symbol run starts off mid-rail")
+    train = read_transistor(folder, "train", vdd)
 
     # the model on the same bits, and on a long random train
     image = folder / "model.vvp"
