@@ -41,7 +41,7 @@ The plan of ustpulse was reviewed before any circuit existed, by hand calculatio
      - The 1 nF coupling capacitor and the 2 Mohm divider restore OUT over 2 ms while each pulse moves about 1 pC, so unbalanced data moves OUT off mid-rail, and a failed operating point would start a bench with OUT near 0 V.
      - high
      - The pulse bench also runs with OUT started 0.15 V above and below mid-rail. Every bench fails when OUT does not start within 5% of VDD/2 (or of its intended offset). The datasheet states the accepted imbalance and the settling time. The model carries the divider's RC.
-     - pulse_offset_up and pulse_offset_down benches at every corner (offset rows); OUT start check in every measurement script
+     - pulse_offset_up and pulse_offset_down benches at every corner (offset rows); OUT start check in every measurement script; the model's OUT wander (tests/test_model.py)
    * - 7
      - ngspice drops the temperature coefficient of res_xhigh_po, so the ff_hot idle figure reads about 32 nA low.
      - medium
@@ -91,7 +91,7 @@ The plan of ustpulse was reviewed before any circuit existed, by hand calculatio
      - A model refitted at each corner from the same netlist as the 8-symbol run moves with any static circuit slip, so a planted fault of that kind never fails the model rows.
      - medium
      - The model's planted fault has memory from one symbol to the next (a clamp that never clamps), and the 8-symbol pattern has neighbours of the same polarity.
-     - model bench under its planted fault (pending, with the model)
+     - model bench under the planted fault shaper_clamp_unstrapped (model_width)
    * - 17
      - The link bench's logic supply feeds only the kit buffers between the co-simulated control and the macro, about a tenth of the control's own energy per symbol.
      - medium

@@ -3,18 +3,21 @@
 // Real-number model of ustpulse_tx. Each falling FIRE with BIAS_EN high and HOLD low sends one sampled
 // Gaussian to the antenna, of the width, peak and delay of its polarity, and moves that polarity's charge
 // into the 1 nF coupling capacitor. The divider returns the charge with the time constant R_th x C, so OUT
-// wanders with the data. The defaults are the typical corner, and plusargs of the same names override them.
+// wanders with the data. The width code is not modelled: the numbers are those of the code they were fitted at.
+//
+// The defaults are the model bench's fit at the typical corner (code 1, leaves extracted), and plusargs of
+// the same names in lower case override them.
 module ustpulse_model #(
-    parameter real WIDTH_POS_PS  = 203.0,
-    parameter real WIDTH_NEG_PS  = 200.0,
-    parameter real PEAK_POS_MV   = 157.0,
-    parameter real PEAK_NEG_MV   = 160.0,
-    parameter real DELAY_POS_PS  = 700.0,
-    parameter real DELAY_NEG_PS  = 700.0,
-    parameter real CHARGE_POS_PC = 0.80,
-    parameter real CHARGE_NEG_PC = -0.80,
+    parameter real WIDTH_POS_PS  = 203.8,
+    parameter real WIDTH_NEG_PS  = 216.9,
+    parameter real PEAK_POS_MV   = 155.3,
+    parameter real PEAK_NEG_MV   = 159.8,
+    parameter real DELAY_POS_PS  = 1150.0,
+    parameter real DELAY_NEG_PS  = 1208.0,
+    parameter real CHARGE_POS_PC = 1.034,
+    parameter real CHARGE_NEG_PC = -1.027,
     parameter real VDD           = 1.8,
-    parameter real THEVENIN_MOHM = 2.0,
+    parameter real THEVENIN_MOHM = 2.04,
     parameter real COUPLING_NF   = 1.0,
     parameter real SAMPLE_PS     = 10.0
 ) (

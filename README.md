@@ -16,7 +16,7 @@ ustpulse is an impulse-radio UWB transmitter macro for a SKY130 body-sensor chip
 
 ## Results
 
-The figures below come from the run `signoff run signoff/ustpulse.toml` of this revision. The four drawn leaves (tx_pulse_former, tx_shaper_p, tx_shaper_n, tx_output) are simulated from their layouts as Magic extracts them, with capacitance only. tx_midrail, the estimated wire loads between the leaves in ustpulse_tx, and the kit buffers of the benches are simulated from their schematics. For that reason signoff's table marks every row "on the schematic", although each run's cells.spice shows the four leaves "extracted by Magic". The worst value over the five corners is given, with its corner. The real-number model does not exist yet.
+The figures below come from the run `signoff run signoff/ustpulse.toml` of this revision. The four drawn leaves (tx_pulse_former, tx_shaper_p, tx_shaper_n, tx_output) are simulated from their layouts as Magic extracts them, with capacitance only. tx_midrail, the estimated wire loads between the leaves in ustpulse_tx, and the kit buffers of the benches are simulated from their schematics. For that reason signoff's table marks every row "on the schematic", although each run's cells.spice shows the four leaves "extracted by Magic". The worst value over the five corners is given, with its corner. The three model rows come from the clean run that `signoff run signoff/ustpulse.toml --only faults` made of the same benches.
 
 | Row | Limit | Worst | Unit | Where | Range | Status |
 |---|---|---|---|---|---|---|
@@ -42,10 +42,13 @@ The figures below come from the run `signoff run signoff/ustpulse.toml` of this 
 | Settled offset (project row) | at most 75 | 30.1 | mV | sf_low | 1.3 to 30.1 | met |
 | Settled offset, 20 mismatch samples at tt (project row) | at most 75 | 70.2 | mV | tt sample 20 | 2.4 to 70.2 | met |
 | Energy split against the macro (project row) | at most 2 | 0.00 | % | tt | | met |
+| Model against transistors, width (model_width) | at most 10 | 0.85 | % | ss_cold | 0.53 to 0.85 | met |
+| Model against transistors, peak (model_peak) | at most 15 | 0.22 | % | sf_low | 0.09 to 0.22 | met |
+| Stretch: -10 dB bandwidth of the model's pulse train (model_bandwidth) | at least 1.5 | 2.51 | GHz | ss_cold | 2.51 to 2.71 | met (stretch) |
 | Stretch: positive pulse energy | at most 2 | 3.03 | pJ | tt | | missed (stretch) |
 | Stretch: negative pulse energy | at most 2 | 2.71 | pJ | tt | | missed (stretch) |
 
-The model, logic-bench and flow rows are not measured yet. They stand in `signoff/pending` with the two stretch rows on energy. The full table of every corner and sample is written by each run to `build/signoff/ustpulse/spec/table.md`, and the figures to `values.csv` beside it.
+The logic-bench and flow rows are not measured yet. They stand in `signoff/pending` with the two stretch rows on energy. The full table of every corner and sample is written by each run to `build/signoff/ustpulse/spec/table.md`, and the figures to `values.csv` beside it.
 
 Each drawn leaf also has its own configuration, with zero DRC errors, an LVS match and one row on the leaf alone (`signoff run signoff/LEAF.toml`, leaves extracted, worst corner ss_cold for every row):
 
@@ -86,6 +89,7 @@ The crossings of supply, temperature and passives that the corners leave out are
 | tx_midrail | spice/tx_midrail.spice | res_xhigh_po divider of 8 Mohm that holds OUT at VDD/2 |
 | ustpulse_tx | spice/ustpulse_tx.spice | top level of the macro, with the estimated wire loads between the leaves |
 | ustpulse_ctrl | rtl/ustpulse_ctrl.sv | symbol timing control, described in doc/timing_control.md |
+| ustpulse_model | rtl/ustpulse_model.sv | real-number model of ustpulse_tx for Icarus, fitted at each corner, described in doc/model.md |
 
 The width code is a static pin. Code 1 (CODE0 high, CODE1 low) is nominal, 0 is the narrowest and 3 the widest. POL high sends a positive pulse.
 
@@ -136,6 +140,7 @@ The sign-off configurations are signoff/ustpulse.toml (every row of the specific
 | former | benches/tx_pulse_former.sp | the former alone at code 1, loaded with both shapers and tx_output, OUT held at mid-rail; PLS_P and PLS_NB widths at half supply |
 | drive | benches/tx_shaper_p.sp, tx_shaper_n.sp | one shaper driven by the extracted former and loaded by tx_output into the antenna network; peak output current |
 | output_current | benches/tx_output.sp | tx_output driven by both shapers and the former; peak current of each polarity |
+| model | measure/model.py (command) | single pulses fitted, the model in Icarus against eight transistor symbols (bits 11000110), and the spectrum of a long model pulse train |
 
 Logic signals reach the macro through sky130_fd_sc_hd__buf_2 cells on a supply of their own. IBIAS comes from a 10 uA reference through a kit PMOS mirror. The antenna network is a 1 nF coupling capacitor, 50 ohm, and a 100 nH shunt with 21 ohm in series.
 
@@ -149,6 +154,7 @@ Idle current is the VDD pin current plus the IBIAS pin current, averaged over a 
 
 - doc/design_review.rst: the findings of the design review, with the test or run that covers each.
 - doc/timing_control.md: the timing control and its co-simulation harness.
+- doc/model.md: the real-number model, its fit and its bench.
 - doc/crossings.md: the crossings of supply, temperature and passives outside the five corners.
 - doc/plots/: the layout pictures, drawn by tools/plots.py.
 - doc/notes/: one short note for each design failure met on the way, with its cause and fix.
