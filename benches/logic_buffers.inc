@@ -6,6 +6,7 @@ xbuffer_hold hold_source 0 0 vlogic vlogic hold sky130_fd_sc_hd__buf_2
 xbuffer_code0 code0_source 0 0 vlogic vlogic code0 sky130_fd_sc_hd__buf_2
 xbuffer_code1 code1_source 0 0 vlogic vlogic code1 sky130_fd_sc_hd__buf_2
 
-* nominal width code 1
-vcode0 code0_source 0 {vdd}
-vcode1 code1_source 0 0
+* width code, nominal 1
+.param code=1
+vcode0 code0_source 0 {(code == 1 || code == 3) ? vdd : 0}
+vcode1 code1_source 0 {code >= 2 ? vdd : 0}

@@ -11,9 +11,10 @@ xdut vdd 0 ibias bias_en fire pol hold code0 code1 out ustpulse_tx
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ant) v(out) i(vsense_replica) v(replica_vdd) v(replica_out) v(sheet)
+save v(ant) v(out) v(ibias) v(bias_en) v(fire) i(vsense_replica) v(replica_vdd) v(replica_out) v(sheet)
 tran 10p 110n 0 20p
 wrdata pulse.txt v(ant) v(out)
+wrdata bias.txt v(ibias) v(bias_en) v(fire)
 .include settled_offset.inc
 echo "positive=30.1e-9 negative=80.1e-9 span=3e-9 positive_end=70e-9 negative_end=110e-9 offset=0 coupling=$&coupling" > pulse_times.txt
 .endc
