@@ -81,7 +81,7 @@ The plan of ustpulse was reviewed before any circuit existed, by hand calculatio
      - A settled-offset bound of 150 mV would use the whole range that the offset rows verify, with nothing left for the random wander of OUT (about 28 mV sigma at 1 Mpulse/s), a running data imbalance or device mismatch.
      - medium
      - The settled offset is held to 75 mV at every corner and over 20 mismatch samples at tt. The datasheet states the highest sustained pulse rate at which it holds.
-     - ``settled_offset`` and ``settled_offset_mismatch``; datasheet (pending)
+     - ``settled_offset`` and ``settled_offset_mismatch``; doc/datasheet.md (coupling charge)
    * - 15
      - A diode in a shaper leaf cannot be interdigitated with the output device it mirrors in tx_output, because each leaf is drawn and compared with its own schematic and the top level is not drawn. The first cut's PMOS fingers also had no common unit.
      - medium

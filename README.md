@@ -104,7 +104,7 @@ The sizes come from the gm/ID table `doc/tables/gmid.csv` and the starved-invert
 | tx_shaper_n | 29.5 x 12.6 | switch, res_high_po w 7.9 l 4.7, MIM 12 x 12 um, clamp and HOLD inverters |
 | tx_pulse_former | 62.7 x 18.1 | one row of NMOS and one of PMOS, met2 channels between them |
 
-Every port is labelled on metal in the top cell, and each leaf has one VSS. `make plots` draws the pictures in doc/plots from the built GDS.
+Every port is labelled on metal in the top cell, and each leaf has one VSS. `make plots` draws the pictures in doc/plots from the built GDS, and the datasheet's plots from the files of a run of the pulse and energy benches in build/signoff/ustpulse.
 
 ![tx_output](doc/plots/layout_tx_output.png)
 
@@ -128,7 +128,7 @@ The sign-off configurations are signoff/ustpulse.toml (every row of the specific
 | Bench | Deck | What it runs |
 |---|---|---|
 | link | benches/link.sp | ustpulse_ctrl in Icarus through d_cosim sends the pattern B5C31E6A (hex, MSB first) at 20 Msymbol/s; measure/link.py recovers the bits |
-| pulse | benches/pulse.sp | one positive and one negative symbol, with the replica divider for the settled offset; 20 mismatch samples at tt for width, peak, balance and settled offset |
+| pulse | benches/pulse.sp | one positive and one negative symbol, with the replica divider for the settled offset; 20 mismatch samples at tt for width, peak, balance and settled offset; width and peak at codes 0, 2 and 3 |
 | pulse_offset_up, pulse_offset_down | benches/pulse_offset_*.sp | the pulse bench with OUT started 0.15 V above or below mid-rail |
 | energy | benches/energy.sp | the same two symbols into an instance of ustpulse_tx, then the clock stopped, next to a second copy wired leaf by leaf (benches/energy_split.inc) |
 | idle | benches/idle.sp | the clock stopped from the start |
@@ -137,7 +137,7 @@ The sign-off configurations are signoff/ustpulse.toml (every row of the specific
 | drive | benches/tx_shaper_p.sp, tx_shaper_n.sp | one shaper driven by the extracted former and loaded by tx_output into the antenna network; peak output current |
 | output_current | benches/tx_output.sp | tx_output driven by both shapers and the former; peak current of each polarity |
 
-Logic signals reach the macro through sky130_fd_sc_hd__buf_2 cells on a supply of their own. IBIAS comes from a 10 uA reference through a kit PMOS mirror. The antenna network is a 1 nF coupling capacitor, 50 ohm, and a 100 nH shunt with 21 ohm in series.
+Logic signals reach the macro through sky130_fd_sc_hd__buf_2 cells on a supply of their own. The width code is the deck parameter `code` (1 unless a row's `at` sets it). IBIAS comes from a 10 uA reference through a kit PMOS mirror. The antenna network is a 1 nF coupling capacitor, 50 ohm, and a 100 nH shunt with 21 ohm in series.
 
 A bit counts as correct only when the largest excursion in its slot has the expected sign and at least 37.5 mV, and no other excursion in the slot exceeds a third of it. The energy of a pulse is the charge that enters the VDD and IBIAS pins over its 50 ns slot, times VDD, less the idle draw over the slot, and less VDD dQ/2 for the signed charge dQ that the pulse moved into the coupling capacitor, which the divider returns later. The energy rows come from the pins of the ustpulse_tx instance. The second copy in the energy bench has its own buffers, reference mirror and antenna network, and one supply sense per leaf, and gives the energy by block. Its body must be kept equal to ustpulse_tx when the leaves change, and `split_difference_pct` (the larger over the two pulses of the difference between the two copies' pulse energies, over the macro's) shows when the two have drifted apart.
 
@@ -150,5 +150,6 @@ Idle current is the VDD pin current plus the IBIAS pin current, averaged over a 
 - doc/design_review.rst: the findings of the design review, with the test or run that covers each.
 - doc/timing_control.md: the timing control and its co-simulation harness.
 - doc/crossings.md: the crossings of supply, temperature and passives outside the five corners.
-- doc/plots/: the layout pictures, drawn by tools/plots.py.
+- doc/datasheet.md: the datasheet draft, with the results at every corner, the width codes, energy by block, the coupling charge and the changes from the published design.
+- doc/plots/: the layout pictures and the datasheet's plots, drawn by tools/plots.py.
 - doc/notes/: one short note for each design failure met on the way, with its cause and fix.

@@ -1,0 +1,201 @@
+# ustpulse datasheet (draft)
+
+ustpulse is an impulse-radio UWB transmitter macro for SKY130. It sends one bi-phase Gaussian pulse per bit into a 50 ohm antenna from a single 1.8 V rail, at about 3 pJ per pulse, and draws only its divider current and leakage between symbols. A narrow digital pulse from a current-starved delay line switches an RC shaper into a diode-connected load, and a common-source output device mirrors the rounded current into the antenna. The positive and negative shapers drive the PMOS and NMOS of a push-pull output stage whose drains sit at mid-rail and reach the antenna through a coupling capacitor.
+
+The circuit follows the Gaussian pulse generator of "Data Modulation Technique and Modulator/Demodulator Circuit Designs for Ultra Wideband Applications" (doctoral thesis, 2009), section 3.4. The changes made to it are listed in their own chapter below.
+
+```
+              IBIAS  BIAS_EN   CODE[1:0]
+                 |      |         |
+ FIRE ---->+-----v------v---------v--+  PLS_P  +------------+  GP  +-----------+
+ POL  ---->| tx_pulse_former         |-------->| tx_shaper_p|----->|           |
+           | starved inverted delay  |         +------------+      | tx_output |--- OUT --+-- 1 nF --+-- ANT
+           | line, two NOR3 gates    |  PLS_NB +------------+  GN  | push-pull |          |          |
+           +-------------------------+-------->| tx_shaper_n|----->|           |    tx_midrail   50 ohm || 100 nH
+ HOLD ---------------------------------------->+------------+      +-----------+    (8 Mohm)      (board parts)
+```
+
+| Block | Function |
+|---|---|
+| tx_pulse_former | input buffers, gated bias, starved inverted delay line with the width code, buffered line_b, one NOR3 per polarity, switch drivers |
+| tx_shaper_p | NMOS switch, res_high_po and MIM capacitor into GP, clamp of GP to VDD while HOLD is high |
+| tx_shaper_n | PMOS switch, res_high_po and MIM capacitor into GN, clamp of GN to VSS while HOLD is high |
+| tx_output | the GP and GN diodes and the common-source PMOS and NMOS that mirror them into OUT |
+| tx_midrail | res_xhigh_po divider, 8 Mohm end to end, which holds OUT at VDD/2 |
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.8 V rail of the macro |
+| VSS | supply | ground |
+| IBIAS | input, current | 10 uA sourced into the pin from the chip's PMOS reference mirror; the macro sinks it only while BIAS_EN is high |
+| BIAS_EN | input | high enables the delay-line bias |
+| FIRE | input | the pulse is formed at its falling edge |
+| POL | input | high selects a positive pulse; must be stable from the rising edge of FIRE until HOLD rises |
+| HOLD | input | high clamps GP to VDD and GN to VSS between symbols |
+| CODE0, CODE1 | input, static | pulse width code, 1 (CODE0 high, CODE1 low) is nominal |
+| OUT | output | output drains at mid-rail, to the antenna through the coupling capacitor |
+
+The logic inputs are full-swing CMOS levels. Each enters the macro through one or two small inverters, so the driving logic sees about one minimum gate. ustpulse_ctrl (doc/timing_control.md) drives FIRE, POL, BIAS_EN and HOLD from a 100 MHz clock.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | 0 | 27 | 70 | C |
+| IBIAS while BIAS_EN is high | | 10 | | uA |
+| Symbol length | 50 | | | ns |
+| Pulse rate for a settled offset within 75 mV (balanced data) | | | 2.49 | Mpulse/s |
+| Coupling capacitor | | 1 | | nF |
+| Antenna | | 50 | | ohm |
+| Shunt inductor (21 ohm in series, Q 30 at 1 GHz) | | 100 | | nH |
+
+One symbol is five cycles of 100 MHz. BIAS_EN and FIRE rise and HOLD falls at the start of the symbol, FIRE falls 10 ns later, and BIAS_EN falls and HOLD rises at 20 ns. The bias is therefore on for 20 ns and has 10 ns to settle before the pulse edge.
+
+## Results
+
+Every figure in this table comes from one run of this revision:
+
+```
+signoff sim -j 2 signoff/ustpulse.toml pulse pulse_offset_up pulse_offset_down energy idle idle_burst --out build/signoff/ustpulse
+```
+
+The link rows come from `signoff sim -j 2 signoff/ustpulse.toml link --out build/sheet`. In both runs the four drawn leaves (tx_pulse_former, tx_shaper_p, tx_shaper_n, tx_output) are the netlists that Magic extracts from their layouts, with capacitance only. tx_midrail, the estimated wire loads between the leaves in ustpulse_tx and the kit buffers of the benches are schematics, so signoff prints every row as met "on the schematic". We call these figures extracted. The width code is 1 unless stated.
+
+| Row | Limit | tt | ss_cold | sf_low | fs_low | ff_hot | Unit |
+|---|---|---|---|---|---|---|---|
+| Main-lobe width, positive (width_pos) | 150 to 600 | 203.8 | 215.6 | 197.1 | 199.8 | 196.2 | ps |
+| Main-lobe width, negative (width_neg) | 150 to 600 | 216.9 | 206.5 | 187.0 | 219.5 | 219.6 | ps |
+| Peak into 50 ohm, positive (peak_pos) | at least 75 | 155.3 | 90.9 | 93.2 | 122.8 | 221.1 | mV |
+| Peak into 50 ohm, negative (peak_neg) | at least 75 | 159.8 | 99.4 | 100.6 | 123.1 | 223.8 | mV |
+| Gaussian fit, positive (fit_pos) | at least 0.85 | 0.985 | 0.983 | 0.979 | 0.986 | 0.987 | |
+| Gaussian fit, negative (fit_neg) | at least 0.85 | 0.989 | 0.990 | 0.989 | 0.989 | 0.987 | |
+| Balance (peak_balance) | at most 20 | 2.9 | 9.3 | 8.0 | 0.2 | 1.2 | % |
+| Balance, OUT 0.15 V above mid-rail | at most 20 | 9.5 | 16.6 | 15.7 | 7.2 | 7.8 | % |
+| Balance, OUT 0.15 V below mid-rail | at most 20 | 3.5 | 2.5 | 0.7 | 6.8 | 5.4 | % |
+| Least peak, OUT 0.15 V above or below mid-rail | at least 75 | 148.8 | 87.1 | 88.9 | 117.4 | 211.8 | mV |
+| Settled offset at 1 Mpulse/s (project row) | at most 75 | 7.5 | 19.7 | 30.1 | 26.1 | 1.3 | mV |
+| Idle current, clock stopped (idle_current) | at most 500 | 220.7 | 161.0 | 198.6 | 198.8 | 320.1 | nA |
+| Idle current after a burst | at most 500 | 220.8 | 161.4 | 198.9 | 199.0 | 321.1 | nA |
+| Link, 32-bit pattern at 20 Msymbol/s (tx_pattern) | at least 32 | 32 | 32 | 32 | 32 | 32 | bits |
+| Energy, positive pulse (energy_pos) | at most 4 | 3.03 | | | | | pJ |
+| Energy, negative pulse (energy_neg) | at most 4 | 2.71 | | | | | pJ |
+| Average power at 1 Mpulse/s (average_power) | at most 5 | 3.27 | | | | | uW |
+| Stretch: energy per pulse | at most 2 | 3.03 | | | | | pJ, missed |
+
+The widths with OUT held 0.15 V off mid-rail stay within 2 ps of the mid-rail figures, and their fits within 0.002. The energy rows run at tt alone. Idle current is the VDD pin plus the IBIAS pin, plus the temperature term of the divider that ngspice leaves out of res_xhigh_po (1.1 nA at tt).
+
+Under device mismatch (20 fixed-seed samples at tt, the same run) every sample meets its row:
+
+| Row | Limit | Range over the samples | Unit |
+|---|---|---|---|
+| Width, positive / negative | 150 to 600 | 189.4 to 228.4 / 198.3 to 238.7 | ps |
+| Peak, positive / negative | at least 75 | 152.7 to 156.7 / 154.3 to 163.1 | mV |
+| Balance | at most 20 | 0.5 to 4.8 | % |
+| Settled offset at 1 Mpulse/s (project row) | at most 75 | 2.4 to 70.2 | mV |
+
+![Pulse at each corner](plots/pulse_corners.png)
+
+## Width codes
+
+The code switches starve legs of the delay line's middle stage in and out. Fewer legs let line2 fall more slowly, which widens the digital pulse and with it the main lobe. The legs are unit fingers of 0.55/0.5 um on the starve node, mirrored from one 0.42/1 um diode.
+
+| Code | CODE1 | CODE0 | Leg fingers on | Width over the corners, positive (ps) | Width over the corners, negative (ps) | Least peak (mV) |
+|---|---|---|---|---|---|---|
+| 0 | low | low | 4 | 167.4 to 182.5 | 163.9 to 196.3 | 87.2 (ss_cold, positive) |
+| 1 | low | high | 3 | 196.2 to 215.6 | 187.0 to 219.6 | 90.9 (ss_cold, positive) |
+| 2 | high | low | 2 | 232.7 to 279.2 | 239.2 to 266.9 | 91.5 (ss_cold, positive) |
+| 3 | high | high | 1 | 346.2 to 454.1 | 368.3 to 441.5 | 88.9 (ss_cold, positive) |
+
+Codes 0, 2 and 3 are held by the project rows code_width_pos, code_width_neg, code_peak_pos and code_peak_neg at every corner (pulse bench, extracted leaves, the run above). The widest and narrowest figures are 454.1 ps (code 3, ss_cold, positive) and 163.9 ps (code 0, sf_low, negative), and the least peak is 87.2 mV.
+
+The width must grow with every code step at every corner and for both polarities. signoff judges each row at each code on its own and cannot compare one code with another, so `make plots` makes this check (tools/plots.py reads the rows from values.csv and fails when a step does not widen the pulse). On the run above it prints that both widths grow with every step at all five corners.
+
+The other pulse figures at codes 0, 2 and 3 are printed by the same run but held by no row. The fits stay at 0.970 or more. The balance reaches 13.0% at code 2 and 12.5% at code 3 (ss_cold), against 9.3% at code 1. The settled offset reaches 41.6 mV at code 0 (sf_low) and 56.6 mV at code 3 (ss_cold), because the wider lobes move more charge and the two polarities drift apart in it. The highest sustained rate at code 3 is therefore 1.32 Mpulse/s.
+
+![Width and peak against the width code](plots/width_code.png)
+
+## Energy by block
+
+The energy bench carries a second copy of the macro wired leaf by leaf, with one supply sense for each leaf (energy run at tt, extracted leaves). The output stage is given less VDD dQ/2 for the charge that the pulse leaves in the coupling capacitor, which the divider returns later, so each column sums to the pulse energy. The two copies agree within 1e-8 % (energy_split_difference).
+
+| Block | Positive pulse (pJ) | Negative pulse (pJ) |
+|---|---|---|
+| tx_pulse_former | 0.70 | 0.84 |
+| IBIAS (gated bias, VDD times the charge into the pin) | 0.38 | 0.38 |
+| tx_shaper_p | 0.34 | 0.04 |
+| tx_shaper_n | 0.03 | 0.53 |
+| tx_output, less VDD dQ/2 | 1.58 | 0.92 |
+| tx_midrail | 0.00 | 0.00 |
+| Total | 3.03 | 2.71 |
+
+The positive pulse moves +1.034 pC into the coupling capacitor and the negative one -1.027 pC, so the correction is 0.93 pJ on either side, subtracted from the positive pulse and added to the negative one.
+
+![Energy by block](plots/energy_blocks.png)
+
+## Coupling charge
+
+OUT is held at mid-rail only by the divider, whose Thevenin resistance works against the 1 nF coupling capacitor. Each pulse moves about 0.7 to 1.4 pC through the capacitor, depending on the corner, and the divider returns it over milliseconds. The figures below are calculated from the pulse run's printed charges (charge_pos_pc, charge_neg_pc) and Thevenin resistance (divider_thevenin_mohm). The milliseconds involved are beyond any transistor run, so none of them is simulated as such.
+
+| Corner | Thevenin resistance (Mohm) | Time constant (ms) | OUT within 5% of VDD/2 after power-up (ms) | Pulse charge +/- (pC) | Pair charge (pC) | Settled offset at 1 Mpulse/s (mV) | Highest rate (Mpulse/s) | Running imbalance at 1 Mpulse/s (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.04 | 2.04 | 6.1 | 1.034 / -1.027 | +0.007 | 7.5 | 10.0 | 6.8 |
+| ss_cold | 2.52 | 2.52 | 7.5 | 0.691 / -0.675 | +0.016 | 19.7 | 3.81 | 7.6 |
+| sf_low | 2.04 | 2.04 | 6.1 | 0.682 / -0.652 | +0.029 | 30.1 | 2.49 | 8.8 |
+| fs_low | 2.04 | 2.04 | 6.1 | 0.861 / -0.836 | +0.026 | 26.1 | 2.87 | 7.2 |
+| ff_hot | 1.57 | 1.57 | 4.7 | 1.394 / -1.396 | -0.002 | 1.3 | 20 (one symbol per 50 ns) | 6.8 |
+
+Settling after power-up. At power-up the coupling capacitor is empty, so OUT starts near 0 V and rises to VDD/2 with the divider's time constant. It is within 5% of VDD/2 after three time constants, 7.5 ms at the worst corner (ss_cold). The macro should not send before then.
+
+Settled offset. With alternating data each pair of pulses leaves a small net charge, and OUT settles where the divider returns it: the pair charge times 0.5 MHz times the Thevenin resistance at 1 Mpulse/s. This is the project row settled_offset, held to 75 mV. The offset grows with the rate, so the highest sustained rate at which it stays within 75 mV is 2.49 Mpulse/s (sf_low, pulse run, highest_rate_mpps). Under mismatch the worst of the 20 samples at tt settles at 70.2 mV at 1 Mpulse/s, which lowers the highest rate for every die to 1.07 Mpulse/s. The output stage's own drain conductance pulls OUT back somewhat and is left out of these figures.
+
+Running imbalance. When the data carries more pulses of one polarity, the net charge moves OUT by the imbalance d = (n+ - n-)/(n+ + n-), averaged over about one time constant, times the pulse rate, the mean pulse charge and the Thevenin resistance. At 1 Mpulse/s that is 1.4 to 2.2 V per unit of d. The offset rows show that the peak and balance rows hold with OUT 0.15 V off mid-rail in either direction. Taking the settled offset of each corner out of those 0.15 V, the data may run 6.8% unbalanced at 1 Mpulse/s (68 more pulses of one polarity per 1000, tt and ff_hot), and proportionally more at lower rates. The random wander of OUT under random data must fit in the same margin. It is not simulated here.
+
+## Stability and start-up
+
+The macro has no feedback amplifier and no self-biased block, so no loop stability or start-up row applies. Every node of the pulse path is driven to a rail between symbols, and the only bias, the delay-line current from IBIAS, is switched on for 20 ns around each symbol. Every bench of the macro gates the bias the way the timing control does, so each of them shows the bias waking once per symbol.
+
+In the pulse bench the IBIAS line sits at VDD while BIAS_EN is low. When BIAS_EN rises the diode's footer closes and the line falls to its operating point (1.05 V at tt, 1.00 to 1.10 V over the corners). It is within 5 mV of that point 3.2 to 3.4 ns after the edge at every corner, for both symbols, so it has settled about 7 ns before FIRE falls. At the FIRE edge line2 switches onto the starve node, and the step couples onto the line by up to 77 mV at tt (91 mV at ff_hot) while the width is being set. Every simulated pulse includes this. When BIAS_EN falls the footer opens and the weak pull-up lifts the line to within 10 mV of VDD in 2.3 to 2.5 ns.
+
+![Gated bias waking for each symbol](plots/bias_waking.png)
+
+The former's own note records the sensitivity to a shorter wake. With FIRE falling 2 ns after BIAS_EN instead of 10 ns, the extracted former's code 1 pulse is 3 to 5% narrower.
+
+## Changes from the published design
+
+The starting point is the Gaussian pulse generator and its complement in section 3.4 of the thesis, with the inverted delay line and NOR pulse former of the same section, designed there for a 0.18 um process on a +/-0.9 V supply. Its sizes served as a first guess only.
+
+| Change | Reason |
+|---|---|
+| One 1.8 V rail in place of +/-0.9 V. The output drains sit at VDD/2 on an 8 Mohm res_xhigh_po divider and reach the antenna through a 1 nF coupling capacitor, with a 100 nH shunt returning the antenna to ground. | The body-sensor chip has one rail. The divider must be at least 6 Mohm, and at 8 Mohm it draws about 225 nA at tt, most of the idle current. |
+| Each shaper's switch is off between symbols. tx_shaper_p has an NMOS switch on PLS_P, which is low at idle, and tx_shaper_n a PMOS switch on PLS_NB, which the former inverts so that it is high at idle. | The published shaper conducts from VDD through its diode load whenever its input is low, which would be the idle state here. A PMOS switch on the active-high pulse would draw 0.3 to 1.8 mA at idle. |
+| The diode-connected loads moved from the shapers into tx_output. Each mirror is one array of 6 um fingers with the diode's fingers spread among the output fingers and a dummy at each end. | Each leaf is drawn and compared on its own, so a diode in a shaper leaf could not be interleaved with the device that mirrors it. |
+| GP is clamped to VDD and GN to VSS by small devices (1/0.15 um) that HOLD drives between symbols. | A clamp driven by the pulse itself cuts the pulse's falling tail short. Held by the timing control, the clamps only keep the gates off against leakage, and they release them 10 ns before the pulse. |
+| The delay line is starved from a gated bias, on its width-setting edge only, with a two-bit width code. BIAS_EN opens a footer under the bias diode and a weak pull-up takes the line to VDD. | A continuous 10 uA bias would cost 18 uW. Gated, it costs 0.38 pJ per symbol. One starved edge needs only one NMOS bias line, and the open footer leaves IBIAS no path to VSS at idle. |
+| One delay line serves both polarities, and one three-input NOR per polarity steers the pulse with POL. The published timing control coded two bits in the spacing of a positive and a negative pulse. | ustpulse sends one bi-phase pulse per bit, and one line keeps the two polarities' widths together. |
+| The PMOS mirror runs at ratio 3 with L 0.2 um (10 diode and 30 output fingers), and the NMOS mirror at ratio 5 with L 0.3 um (2 and 10 fingers). | Equal peaks did not carry equal charge. The PMOS diode recharges GP more slowly, so the positive pulse left 0.2 pC more per pair and OUT settled over 200 mV off mid-rail. The ratios move charge between main lobe and tail without touching the peaks. The longer devices also cut the output pair's drain conductance to about a half and a third, so an OUT offset unbalances the peaks less. |
+| Every pfet that sees the full supply at idle has L 0.18 um or more (0.2 um in the former). | At L 0.15 um the kit's pfet leaks about 2.3 nA/um at ff_hot, and the shapers and output stage alone drew 550 nA at idle. |
+| Each shaper has a MIM capacitor across its resistor (18 x 18 um in tx_shaper_p, 12 x 12 um in tx_shaper_n). | At ss_cold GP spent most of the pulse slewing from VDD to the diode threshold and never reached the diode's equilibrium. The capacitor kicks the gate to near its operating point when the switch closes. |
+| The shaper switches are narrow (nfet 4.5/0.15 um, pfet 7/0.18 um), and the resistors are res_high_po of w 2.4 l 1.2 um (positive) and w 7.9 l 4.7 um (negative). | A narrow switch's drop follows the other device type, so at sf_low and fs_low it gives back part of what the skewed diode loses, which about halves the imbalance at those corners. The negative resistor was widened from 5.2 to 7.9 um to centre the pair charge under mismatch. |
+| line_b is buffered by two inverters before both NOR3 gates. | line_b follows the starved node and rises slowly, so the threshold mismatch of the two NOR3 pull-downs moved PLS_P against PLS_NB by tens of ps and the pair charge by up to 0.1 pC. |
+
+The rest came while closing the corners and drawing the core:
+
+- The bias mirror was rebuilt twice. Unit fingers of 0.42/0.25 um gave a width sigma of 44 ps over mismatch. Larger units then put so much capacitance on the starve node that line2 fell by charge sharing and the code lost its range (277 to 305 ps over the four codes). The present diode (one 0.42/1 um finger) and short legs (0.55/0.5 um) keep line2's capacitance several times that of the starve node, so the starve current sets the width again.
+- line2 takes most of its capacitance from wiring, so the schematic former gives only about 140 ps at tt. Its load device (0.42/0.3 um) trims code 1 on the extracted layout, and every bench of the macro uses the extracted former.
+- The drawn output mirrors put about 30 fF of poly fringe on GP and 11 fF on GN, where 6 fF each had been estimated, and the output current lost about 12% at ss_cold. The shapers were retuned against the extracted gate load.
+- The PMOS output fingers were halved to 6 um so that each mirror has an even number of fingers with shared drains, at the same W, L and ratio.
+- The pulse former's channels were repacked from 33 tracks to nine, which took line2 from 9.8 to 3.5 fF and the extracted PLS_P from 472 to 286 ps.
+
+## What was run and what was not
+
+Run for this draft, on this revision with the leaves extracted: the pulse bench at the five corners, at codes 0 to 3 and over 20 mismatch samples at tt, the two offset benches, the energy bench at tt, the idle and idle_burst benches at the five corners (the first command under Results), and the link bench at the five corners (`signoff sim -j 2 signoff/ustpulse.toml link --out build/sheet`). `make plots` drew the figures from the first run.
+
+Not run for this draft:
+
+- The whole `signoff run` of signoff/ustpulse.toml and its planted fault, and the four leaf configurations with their DRC, LVS and leaf rows. The README records their last results.
+- The crossings of supply, temperature and passives outside the corners. doc/crossings.md records them at code 1 only, and the width codes have not been run there.
+- Mismatch at codes 0, 2 and 3, and the offset benches at those codes.
+- The random wander of OUT under random data, and any run over the milliseconds of the divider's time constant.
