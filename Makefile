@@ -49,6 +49,7 @@ crossings: $(VENV)/bin/python rtl layout
 # build/signoff/ustpulse, which needs the pulse and energy benches at every corner first, either from
 # signoff run signoff/ustpulse.toml or from
 # signoff sim -j 2 signoff/ustpulse.toml pulse energy --out build/signoff/ustpulse
+# The spectrum plot reads the model bench's spectrum.csv from the same folder and is skipped while it is missing.
 plots: $(VENV)/bin/python layout
 	$(VENV)/bin/python tools/plots.py --gds build/gds --run build/signoff/ustpulse --out doc/plots
 
