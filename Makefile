@@ -5,7 +5,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all link test pytest signoff rtl layout plots tables crossings clean
+.PHONY: all link test pytest signoff rtl layout logic flow plots tables crossings clean
 
 all: test
 
@@ -32,6 +32,14 @@ layout: $(VENV)/bin/python
 # main job: the 32-bit link at the typical corner
 link: $(VENV)/bin/python rtl layout
 	signoff sim signoff/ustpulse.toml link --corner tt
+
+# logic bench and reset test of the timing control, in Icarus around the model
+logic:
+	bash benches/logic.sh
+
+# stock OpenROAD flow of the timing control, worked in build/flow
+flow:
+	bash flow/flow.sh
 
 pytest: $(VENV)/bin/python
 	$(VENV)/bin/python -m pytest -q tests
