@@ -57,3 +57,98 @@ actl [clk_d rst_d] [fire_d pol_d bias_d hold_d busy_d] ctl
 ivlng.so, ivlng.vpi and libvvp.so are found in /usr/local/lib/ngspice without a lib_args entry. The d_cosim output delay and the adc_bridge delays default to 1 ns, so we set them to 1 ps. The dac_bridge outputs take out_high from the logic supply and 100 ps edges, and each one drives a sky130_fd_sc_hd__buf_2 on its own logic supply source.
 
 The rst_n source must start high and fall after about 1 ns, and it must stay low until the clock has had a full low phase. d_cosim passes only changes of a digital input to Icarus, and it starts with every input recorded as 0. A reset that is low from time zero is therefore never delivered, as the note on the reset at time zero describes. Note also that each dac_bridge sits at 0 V at the operating point, so hold reads low until the reset reaches the controller (about 1 ns into the run).
+
+## Logic bench
+
+benches/logic_tb.sv drives ustpulse_ctrl into the real-number model (rtl/ustpulse_model.sv, typical defaults, code 1) and checks both the control's outputs and the pulses at the antenna. `make logic` or `bash benches/logic.sh` compiles it with Icarus and runs it, and it is the command bench `logic` of signoff/ustpulse.toml. It prints `failures` (row logic_bench) and `unknown_outputs` (row logic_reset), both held at 0. The bits come from `$random` with a fixed seed, and a run takes about a second.
+
+The stimulus runs in phases:
+
+| Phase | What is sent |
+|---|---|
+| reset | reset from time zero, before any clock edge, held over two edges and released at a falling clock edge |
+| gaps | 150 bits, half of them after a gap of 1 to 12 cycles with bit_valid low |
+| back-to-back | 64 bits with bit_valid held high |
+| clock stops | 16 bursts of 1 to 4 bits, each followed by a clock stop of 2 to 31 cycles, requested during the last symbol or after it |
+| reset in a symbol | 16 bits, each cut by a reset 1.25 to 8.75 ns or 14.25 to 48.75 ns after its accepting edge, then a few bits more |
+| final | a reset while idle, then 32 bits back-to-back |
+
+The bench stops the clock with the same latch and AND as the co-simulation harness, and the gate closes only once busy is low. Every check that fails adds one to `failures`:
+
+| Check | When |
+|---|---|
+| fire, bias_en, hold, busy, bit_ready and pol equal a reference sequencer built from the table of one symbol | every falling clock edge |
+| bias_en low and hold high whenever busy is low | 1 ps after any of the three changes |
+| back-to-back bits are accepted exactly 50 ns apart | every accepting edge |
+| each accepted bit gives exactly one pulse of its polarity at ANT, between its fire edge (10 ns) and the clamps' return (20 ns) | every pulse, and every falling clock edge for a missing one |
+| no pulse without an accepted bit | every pulse |
+| a suppressed clock edge finds busy low and the outputs as they were when the clock stopped | every stopped edge |
+| the outputs are idle right after a reset and after the clock restarts | each reset and restart |
+| every bit offered was accepted, and the clock was stopped at least once | end of the run |
+
+A pulse is an excursion of ANT beyond 37.5 mV, the link bench's threshold. A bit whose symbol a reset cuts before its fire edge may give its pulse or not, so it is not required. The reset offsets keep clear of 9 to 14 ns, where that would be ambiguous, and stay a quarter of a nanosecond off every clock edge.
+
+### Reset test
+
+The same run counts, in `unknown_outputs`, every output that is X or Z (and ANT or OUT if not a number). The outputs are sampled in the middle of each clock phase from time zero on, and 1 ps after each assertion of rst_n, including the one at time zero before the clock has run. Because the reset is asynchronous the outputs must be known without any clock edge.
+
+### Results
+
+From `signoff sim signoff/ustpulse.toml logic --out build/logic` on this revision:
+
+| Figure | Value |
+|---|---|
+| bits_accepted | 333 |
+| pulses | 325 (8 bits were cut by a reset before their fire edge) |
+| resets_in_symbol | 16 |
+| stopped_edges | 277 |
+| failures | 0 |
+| unknown_outputs | 0 |
+
+The planted fault tests/faults/hold_early.patch restores hold at the edge where fire falls, one cycle early, so the model sees the clamps engaged at the fire edge and sends nothing. The bench gives `failures = 651` with it (every symbol's cycle 1 and every missing pulse), and signoff's fault check reports it caught by logic_bench. We also tried by hand a busy that falls after cycle 0, with bias_en still high, which the bench catches with 1475 failures, and a pol left out of the reset, which gives 13 unknown outputs.
+
+## Stock flow
+
+flow/flow.sh runs the stock OpenROAD flow of $FLOW_HOME on ustpulse_ctrl for sky130hd with flow/config.mk and flow/ustpulse_ctrl.sdc, in a working folder of its own under build/ (build/flow, or the bench's run folder under signoff). `make flow` runs it, and it is the command bench `flow`. Nothing of the flow is copied into the repository. It stops at the stock `finish` target, because the flow's `make lvs` fails on sky130hd as installed and signoff does not need it.
+
+| Setting | Value |
+|---|---|
+| clock | 10 ns (100 MHz) |
+| input and output delay | 2 ns, rst_n included |
+| input drive, output load | sky130_fd_sc_hd__buf_2, 10 fF |
+| derate | 5%, late paths 1.05 and early paths 0.95 |
+| CORNERS | slow (ss_n40C_1v60), fast (ff_n40C_1v95) |
+| HOLD_SLACK_MARGIN | 0.1 ns |
+| die | 60 x 60 um, fixed |
+
+The slow and fast libraries are the kit's slowest and fastest sky130_fd_sc_hd views around the specification's ss_cold and ff_hot corners. Against ss_100C_1v60 and ff_100C_1v95 they gave 0.27 ns less setup slack and 0.015 ns less hold slack. The die is fixed rather than set by utilisation so that the met4 and met5 straps of the stock power grid (27 um pitch) land on it.
+
+After routing, the script reads 6_final.odb and 6_final.spef in OpenROAD with the two corners and the typical library, and prints:
+
+| Figure | Meaning | Value |
+|---|---|---|
+| route_violations | detailed-route violations plus antenna violations | 0 |
+| slack_slow_ns | worst of setup and hold slack at slow, with the derate | 0.981 (hold; setup 5.661) |
+| slack_fast_ns | the same at fast | 0.304 (hold; setup 7.330) |
+| control_power_uw | total power at 100 MHz, typical library | 116.74 |
+| control_energy_pj | that power over one symbol of 50 ns | 5.837 |
+
+These come from `signoff sim signoff/ustpulse.toml flow --out build/logic` on this revision, which took 71 s with two cores. The routed block holds 66 cells (9 flip-flops, 14 logic gates, 9 port buffers, 4 clock buffers and 30 taps), 505 um2 of cells in a core of 2410 um2.
+
+### Energy per symbol
+
+The energy comes from `report_power` at the typical library (tt, 25 C, 1.8 V) on the routed netlist with its extracted parasitics, for back-to-back symbols at 20 Msymbol/s with random bits. We set the activity on each register's output from the table of one symbol, in toggles per clock cycle, and let OpenSTA carry it through the gates:
+
+| Register | Toggles per symbol | Activity | Duty |
+|---|---|---|---|
+| fire, bit_ready | 2 | 0.4 | 0.2 |
+| bias_en | 2 | 0.4 | 0.4 |
+| hold | 2 | 0.4 | 0.6 |
+| busy | 0 | 0 | 1 |
+| pol | 0.5 | 0.1 | 0.5 |
+| cycle[0] | 4 | 0.8 | 0.4 |
+| cycle[1], cycle[2] | 2 | 0.4 | 0.4, 0.2 |
+
+bit_data toggles on half the bits (activity 0.1), bit_valid and rst_n stay high. This is the busiest case, so the figure is an upper bound for any data rate. At 116.7 uW, the flip-flops take 49.9 uW, the gates and port buffers 26.3 uW and the clock tree 40.5 uW, which gives 5.84 pJ per symbol. That is the control's own energy, apart from the macro's 3.03 pJ (positive) and 2.71 pJ (negative) per pulse, and it is about three times the design review's estimate of 1.9 pJ, mostly because the flow's clock tree uses clkbuf_8 cells for nine sinks. With the clock stopped the control draws only leakage (0.2 nW at typical).
+
+The link bench's buffer supply (vlogic) is not reported. The link deck saves only ANT and OUT, and its 20-minute run was not repeated for this figure.
