@@ -36,7 +36,7 @@ The plan of ustpulse was reviewed before any circuit existed, by hand calculatio
      - A clock stopped in cycle 0 or 1 of a symbol freezes bias_en high and hold low, so the macro draws the 10 uA bias.
      - high
      - ustpulse_ctrl has a registered busy output. The clock may be stopped only while busy is low.
-     - idle bench with the clock stopped right after the last bit of a burst (idle_current_after_burst); logic bench assertion (logic_bench, pending)
+     - idle bench with the clock stopped right after the last bit of a burst (idle_current_after_burst); logic bench assertion that bias_en is low and hold high whenever busy is low, and its clock stops (logic_bench)
    * - 6
      - The 1 nF coupling capacitor and the 2 Mohm divider restore OUT over 2 ms while each pulse moves about 1 pC, so unbalanced data moves OUT off mid-rail, and a failed operating point would start a bench with OUT near 0 V.
      - high
@@ -96,4 +96,4 @@ The plan of ustpulse was reviewed before any circuit existed, by hand calculatio
      - The link bench's logic supply feeds only the kit buffers between the co-simulated control and the macro, about a tenth of the control's own energy per symbol.
      - medium
      - The control's energy per symbol comes from the flow's power report at 100 MHz with its activity stated, and the buffers are reported apart.
-     - flow bench and datasheet (pending, with the flow)
+     - flow bench (control_energy_pj, 5.84 pJ per symbol at typical, in doc/timing_control.md); the buffers' own supply energy is not reported

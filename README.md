@@ -141,6 +141,8 @@ The sign-off configurations are signoff/ustpulse.toml (every row of the specific
 | drive | benches/tx_shaper_p.sp, tx_shaper_n.sp | one shaper driven by the extracted former and loaded by tx_output into the antenna network; peak output current |
 | output_current | benches/tx_output.sp | tx_output driven by both shapers and the former; peak current of each polarity |
 | model | measure/model.py (command) | single pulses fitted, the model in Icarus against eight transistor symbols (bits 11000110), and the spectrum of a long model pulse train |
+| logic | benches/logic.sh (command) | ustpulse_ctrl into the model in Icarus, self-checking, with the reset test (doc/timing_control.md) |
+| flow | flow/flow.sh (command) | the stock OpenROAD flow on ustpulse_ctrl for sky130hd at 100 MHz, slow and fast corners with a 5% derate, and the control's energy per symbol |
 
 Logic signals reach the macro through sky130_fd_sc_hd__buf_2 cells on a supply of their own. IBIAS comes from a 10 uA reference through a kit PMOS mirror. The antenna network is a 1 nF coupling capacitor, 50 ohm, and a 100 nH shunt with 21 ohm in series.
 
@@ -153,7 +155,7 @@ Idle current is the VDD pin current plus the IBIAS pin current, averaged over a 
 ## Documents
 
 - doc/design_review.rst: the findings of the design review, with the test or run that covers each.
-- doc/timing_control.md: the timing control and its co-simulation harness.
+- doc/timing_control.md: the timing control, its co-simulation harness, its logic bench and reset test, and the stock flow.
 - doc/model.md: the real-number model, its fit and its bench.
 - doc/crossings.md: the crossings of supply, temperature and passives outside the five corners.
 - doc/plots/: the layout pictures, drawn by tools/plots.py.
