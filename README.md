@@ -16,7 +16,7 @@ ustpulse is an impulse-radio UWB transmitter macro for a SKY130 body-sensor chip
 
 ## Results
 
-The figures below come from the run `signoff run signoff/ustpulse.toml` of this revision. The four drawn leaves (tx_pulse_former, tx_shaper_p, tx_shaper_n, tx_output) are simulated from their layouts as Magic extracts them, with capacitance only. tx_midrail, the estimated wire loads between the leaves in ustpulse_tx, and the kit buffers of the benches are simulated from their schematics. For that reason signoff's table marks every row "on the schematic", although each run's cells.spice shows the four leaves "extracted by Magic". The worst value over the five corners is given, with its corner. The three model rows come from the clean run that `signoff run signoff/ustpulse.toml --only faults` made of the same benches.
+The figures below come from the run `signoff run signoff/ustpulse.toml` of this revision. The four drawn leaves (tx_pulse_former, tx_shaper_p, tx_shaper_n, tx_output) are simulated from their layouts as Magic extracts them, with capacitance only. tx_midrail, the estimated wire loads between the leaves in ustpulse_tx, and the kit buffers of the benches are simulated from their schematics. For that reason signoff's table marks every row "on the schematic", although each run's cells.spice shows the four leaves "extracted by Magic". The model rows compare the real-number model with the same extracted transistors. The logic and flow rows are RTL simulation and the stock flow, which run once. The worst value over the five corners is given, with its corner. The run ended with `SIGNOFF PASS ustpulse`.
 
 | Row | Limit | Worst | Unit | Where | Range | Status |
 |---|---|---|---|---|---|---|
@@ -45,10 +45,17 @@ The figures below come from the run `signoff run signoff/ustpulse.toml` of this 
 | Model against transistors, width (model_width) | at most 10 | 0.85 | % | ss_cold | 0.53 to 0.85 | met |
 | Model against transistors, peak (model_peak) | at most 15 | 0.22 | % | sf_low | 0.09 to 0.22 | met |
 | Stretch: -10 dB bandwidth of the model's pulse train (model_bandwidth) | at least 1.5 | 2.51 | GHz | ss_cold | 2.51 to 2.71 | met (stretch) |
+| Logic bench failures (logic_bench) | at most 0 | 0 | | once | | met |
+| Unknown outputs after reset (logic_reset) | at most 0 | 0 | | once | | met |
+| Routing violations in the stock flow (flow_violations) | at most 0 | 0 | | once | | met |
+| Worst slack, slow corner, 5% derate (flow_slack_slow) | at least 0 | 0.981 | ns | ss_n40C_1v60 | | met |
+| Worst slack, fast corner, 5% derate (flow_slack_fast) | at least 0 | 0.304 | ns | ff_n40C_1v95 | | met |
+| Widths at codes 0, 2 and 3 (project rows) | 150 to 600 | 163.9 | ps | sf_low, code 0, negative | 163.9 to 454.1 | met |
+| Peaks at codes 0, 2 and 3 (project rows) | at least 75 | 87.2 | mV | ss_cold, code 0, positive | 87.2 to 224.7 | met |
 | Stretch: positive pulse energy | at most 2 | 3.03 | pJ | tt | | missed (stretch) |
 | Stretch: negative pulse energy | at most 2 | 2.71 | pJ | tt | | missed (stretch) |
 
-The logic-bench and flow rows are not measured yet. They stand in `signoff/pending` with the two stretch rows on energy. The full table of every corner and sample is written by each run to `build/signoff/ustpulse/spec/table.md`, and the figures to `values.csv` beside it.
+Only the two stretch rows on energy are missed. They stand in `signoff/pending`. The timing control draws 5.84 pJ per symbol at 100 MHz with back-to-back symbols (the flow's power report at the typical corner, doc/timing_control.md), which is reported apart from the macro's energy and is not part of the energy rows. The full table of every corner and sample is written by each run to `build/signoff/ustpulse/spec/table.md`, and the figures to `values.csv` beside it.
 
 Each drawn leaf also has its own configuration, with zero DRC errors, an LVS match and one row on the leaf alone (`signoff run signoff/LEAF.toml`, leaves extracted, worst corner ss_cold for every row):
 
@@ -90,6 +97,7 @@ The crossings of supply, temperature and passives that the corners leave out are
 | ustpulse_tx | spice/ustpulse_tx.spice | top level of the macro, with the estimated wire loads between the leaves |
 | ustpulse_ctrl | rtl/ustpulse_ctrl.sv | symbol timing control, described in doc/timing_control.md |
 | ustpulse_model | rtl/ustpulse_model.sv | real-number model of ustpulse_tx for Icarus, fitted at each corner, described in doc/model.md |
+| flow script | flow/flow.sh, flow/config.mk, flow/ustpulse_ctrl.sdc | the stock OpenROAD flow on ustpulse_ctrl (sky130hd, 100 MHz), its slack, violations and energy per symbol |
 
 The width code is a static pin. Code 1 (CODE0 high, CODE1 low) is nominal, 0 is the narrowest and 3 the widest. POL high sends a positive pulse.
 
@@ -114,7 +122,7 @@ Every port is labelled on metal in the top cell, and each leaf has one VSS. `mak
 
 ## Running it
 
-The project needs ngspice 45 with its XSPICE d_cosim and Icarus interface, Icarus Verilog, Magic, netgen and KLayout for the drawn leaves, Python 3 with venv (the packages in requirements.txt, gdstk among them), the SKY130 kit under $PDK_ROOT, and the sign-off command `signoff`, which judges every row against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs ngspice 45 with its XSPICE d_cosim and Icarus interface, Icarus Verilog, Magic, netgen and KLayout for the drawn leaves, OpenROAD, Yosys and OpenROAD-flow-scripts under $FLOW_HOME for the flow, Python 3 with venv (the packages in requirements.txt, gdstk among them), the SKY130 kit under $PDK_ROOT, and the sign-off command `signoff`, which judges every row against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 On a fresh machine two commands do all the set-up:
 
@@ -158,6 +166,6 @@ Idle current is the VDD pin current plus the IBIAS pin current, averaged over a 
 - doc/timing_control.md: the timing control, its co-simulation harness, its logic bench and reset test, and the stock flow.
 - doc/model.md: the real-number model, its fit and its bench.
 - doc/crossings.md: the crossings of supply, temperature and passives outside the five corners.
-- doc/datasheet.md: the datasheet draft, with the results at every corner, the width codes, energy by block, the coupling charge and the changes from the published design.
+- doc/datasheet.md: the datasheet, with the results at every corner, the model and the timing control, the width codes, energy by block, the coupling charge and the changes from the published design.
 - doc/plots/: the layout pictures and the datasheet's plots, drawn by tools/plots.py.
 - doc/notes/: one short note for each design failure met on the way, with its cause and fix.

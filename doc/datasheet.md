@@ -1,4 +1,4 @@
-# ustpulse datasheet (draft)
+# ustpulse datasheet
 
 ustpulse is an impulse-radio UWB transmitter macro for SKY130. It sends one bi-phase Gaussian pulse per bit into a 50 ohm antenna from a single 1.8 V rail, at about 3 pJ per pulse, and draws only its divider current and leakage between symbols. A narrow digital pulse from a current-starved delay line switches an RC shaper into a diode-connected load, and a common-source output device mirrors the rounded current into the antenna. The positive and negative shapers drive the PMOS and NMOS of a push-pull output stage whose drains sit at mid-rail and reach the antenna through a coupling capacitor.
 
@@ -47,7 +47,7 @@ The logic inputs are full-swing CMOS levels. Each enters the macro through one o
 | Temperature | 0 | 27 | 70 | C |
 | IBIAS while BIAS_EN is high | | 10 | | uA |
 | Symbol length | 50 | | | ns |
-| Pulse rate for a settled offset within 75 mV (balanced data) | | | 2.49 | Mpulse/s |
+| Pulse rate for a settled offset within 75 mV (balanced data, code 1, over the 20 mismatch samples) | | | 1.07 | Mpulse/s |
 | Coupling capacitor | | 1 | | nF |
 | Antenna | | 50 | | ohm |
 | Shunt inductor (21 ohm in series, Q 30 at 1 GHz) | | 100 | | nH |
@@ -56,13 +56,7 @@ One symbol is five cycles of 100 MHz. BIAS_EN and FIRE rise and HOLD falls at th
 
 ## Results
 
-Every figure in this table comes from one run of this revision:
-
-```
-signoff sim -j 2 signoff/ustpulse.toml pulse pulse_offset_up pulse_offset_down energy idle idle_burst --out build/signoff/ustpulse
-```
-
-The link rows come from `signoff sim -j 2 signoff/ustpulse.toml link --out build/sheet`. In both runs the four drawn leaves (tx_pulse_former, tx_shaper_p, tx_shaper_n, tx_output) are the netlists that Magic extracts from their layouts, with capacitance only. tx_midrail, the estimated wire loads between the leaves in ustpulse_tx and the kit buffers of the benches are schematics, so signoff prints every row as met "on the schematic". We call these figures extracted. The width code is 1 unless stated.
+Every figure in this table comes from the sign-off run of this revision, `signoff run signoff/ustpulse.toml` (run by `make test`), which ended with `SIGNOFF PASS ustpulse`. The four drawn leaves (tx_pulse_former, tx_shaper_p, tx_shaper_n, tx_output) are the netlists that Magic extracts from their layouts, with capacitance only. tx_midrail, the estimated wire loads between the leaves in ustpulse_tx and the kit buffers of the benches are schematics, so signoff prints every row as met "on the schematic". We call these figures extracted. The model rows compare the real-number model with the same extracted transistors. The width code is 1 unless stated.
 
 | Row | Limit | tt | ss_cold | sf_low | fs_low | ff_hot | Unit |
 |---|---|---|---|---|---|---|---|
@@ -84,6 +78,9 @@ The link rows come from `signoff sim -j 2 signoff/ustpulse.toml link --out build
 | Energy, negative pulse (energy_neg) | at most 4 | 2.71 | | | | | pJ |
 | Average power at 1 Mpulse/s (average_power) | at most 5 | 3.27 | | | | | uW |
 | Stretch: energy per pulse | at most 2 | 3.03 | | | | | pJ, missed |
+| Model against transistors, width (model_width) | at most 10 | 0.53 | 0.85 | 0.76 | 0.66 | 0.54 | % |
+| Model against transistors, peak (model_peak) | at most 15 | 0.14 | 0.12 | 0.22 | 0.09 | 0.12 | % |
+| Stretch: -10 dB bandwidth of the model's pulse train | at least 1.5 | 2.63 | 2.51 | 2.71 | 2.57 | 2.69 | GHz |
 
 The widths with OUT held 0.15 V off mid-rail stay within 2 ps of the mid-rail figures, and their fits within 0.002. The energy rows run at tt alone. Idle current is the VDD pin plus the IBIAS pin, plus the temperature term of the divider that ngspice leaves out of res_xhigh_po (1.1 nA at tt).
 
@@ -135,6 +132,8 @@ The positive pulse moves +1.034 pC into the coupling capacitor and the negative 
 
 ![Energy by block](plots/energy_blocks.png)
 
+The stretch rows ask for 2 pJ per pulse. The former and the gated bias alone take 1.08 to 1.22 pJ, and three attempts on scratch copies (code 0, narrower shaper currents, and both) came no lower than 2.82 and 2.56 pJ, the last one at the cost of the balance at ss_cold. doc/notes/stretch-energy.md records them.
+
 ## Coupling charge
 
 OUT is held at mid-rail only by the divider, whose Thevenin resistance works against the 1 nF coupling capacitor. Each pulse moves about 0.7 to 1.4 pC through the capacitor, depending on the corner, and the divider returns it over milliseconds. The figures below are calculated from the pulse run's printed charges (charge_pos_pc, charge_neg_pc) and Thevenin resistance (divider_thevenin_mohm). The milliseconds involved are beyond any transistor run, so none of them is simulated as such.
@@ -152,6 +151,30 @@ Settling after power-up. At power-up the coupling capacitor is empty, so OUT sta
 Settled offset. With alternating data each pair of pulses leaves a small net charge, and OUT settles where the divider returns it: the pair charge times 0.5 MHz times the Thevenin resistance at 1 Mpulse/s. This is the project row settled_offset, held to 75 mV. The offset grows with the rate, so the highest sustained rate at which it stays within 75 mV is 2.49 Mpulse/s (sf_low, pulse run, highest_rate_mpps). Under mismatch the worst of the 20 samples at tt settles at 70.2 mV at 1 Mpulse/s, which lowers the highest rate for every die to 1.07 Mpulse/s. The output stage's own drain conductance pulls OUT back somewhat and is left out of these figures.
 
 Running imbalance. When the data carries more pulses of one polarity, the net charge moves OUT by the imbalance d = (n+ - n-)/(n+ + n-), averaged over about one time constant, times the pulse rate, the mean pulse charge and the Thevenin resistance. At 1 Mpulse/s that is 1.4 to 2.2 V per unit of d. The offset rows show that the peak and balance rows hold with OUT 0.15 V off mid-rail in either direction. Taking the settled offset of each corner out of those 0.15 V, the data may run 6.8% unbalanced at 1 Mpulse/s (68 more pulses of one polarity per 1000, tt and ff_hot), and proportionally more at lower rates. The random wander of OUT under random data must fit in the same margin. It is not simulated here.
+
+## Real-number model
+
+rtl/ustpulse_model.sv models ustpulse_tx for system and logic simulation in Icarus. On each falling FIRE with BIAS_EN high and HOLD low it puts one sampled Gaussian on ANT, of the width, peak and delay of the polarity that POL selects, and moves that polarity's charge into the 1 nF coupling capacitor, which the divider's Thevenin resistance discharges. OUT therefore wanders with the data as it does on the chip. The width code is not modelled, and the numbers are those of code 1. doc/model.md gives its equations and parameters.
+
+The model bench fits the model at each corner from one positive and one negative symbol of the extracted transistors, then runs the model and the transistors on the same eight symbols (bits 11000110, with same-polarity neighbours). The worst pulse of the eight differs from the transistors by 0.85% in width and 0.22% in peak, against 10% and 15% (sign-off run, model rows in the table above). The model's planted fault leaves both shaper clamps unstrapped, so each gate node starts its next pulse from where the last one left it. The single-pulse fit cannot see this, and the eight symbols miss by 11.6 to 27.2% in width at every corner, so the fault is caught.
+
+The spectrum of 1000 model pulses of random polarity falls by 10 dB at 2.51 GHz (ss_cold) to 2.71 GHz (sf_low), above the 1.5 GHz stretch row.
+
+![Pulse-train spectrum of the model](plots/spectrum.png)
+
+## Timing control
+
+ustpulse_ctrl (doc/timing_control.md) runs from the chip's digital supply at 100 MHz. Its self-checking bench drives it into the real-number model in Icarus with bits from a fixed seed, with gaps in bit_valid, back-to-back bits, resets inside a symbol and the clock stopped and restarted while busy is low. It checks one pulse of the right polarity for every accepted bit, and BIAS_EN low and HOLD high whenever busy is low. It found no failure over 333 accepted bits, and the reset test found no unknown output. Its planted fault restores HOLD a cycle early and gives 651 failures.
+
+The stock OpenROAD flow places and routes it on sky130hd with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries and a 5% derate. The routed block has no violation, and its worst slack is 0.981 ns at the slow corner and 0.304 ns at the fast corner (both hold).
+
+| | Energy | Basis |
+|---|---|---|
+| Macro, positive pulse | 3.03 pJ | energy bench at tt, extracted leaves |
+| Macro, negative pulse | 2.71 pJ | energy bench at tt, extracted leaves |
+| Timing control, per symbol | 5.84 pJ | the flow's power report at the typical corner, 116.7 uW at 100 MHz for 50 ns |
+
+The control's figure assumes back-to-back symbols with random bits, the busiest case, and it is not part of the macro's energy rows. The clock tree takes 40.5 uW of the 116.7 uW. With the clock stopped between symbols the control draws only its leakage. The kit buffers between the control and the macro in the link bench are not reported.
 
 ## Stability and start-up
 
@@ -191,11 +214,11 @@ The rest came while closing the corners and drawing the core:
 
 ## What was run and what was not
 
-Run for this draft, on this revision with the leaves extracted: the pulse bench at the five corners, at codes 0 to 3 and over 20 mismatch samples at tt, the two offset benches, the energy bench at tt, the idle and idle_burst benches at the five corners (the first command under Results), and the link bench at the five corners (`signoff sim -j 2 signoff/ustpulse.toml link --out build/sheet`). `make plots` drew the figures from the first run.
+Run on this revision, with the leaves extracted: `make test`, which runs the measurement code's tests and `signoff run` on signoff/ustpulse.toml and on the four leaf configurations (DRC, LVS, extraction and each leaf's own row). In signoff/ustpulse.toml that is the link bench and the pulse bench at the five corners, the pulse bench at codes 0, 2 and 3 and over 20 mismatch samples at tt, the two offset benches, the energy bench at tt, the idle and idle_burst benches, the model bench at the five corners, the logic bench, the stock flow, and the three planted faults. `make crossings` ran the pulse and idle benches at the crossings in doc/crossings.md, at code 1. `make plots` drew the figures from the sign-off run.
 
-Not run for this draft:
+Not run:
 
-- The whole `signoff run` of signoff/ustpulse.toml and its planted fault, and the four leaf configurations with their DRC, LVS and leaf rows. The README records their last results.
-- The crossings of supply, temperature and passives outside the corners. doc/crossings.md records them at code 1 only, and the width codes have not been run there.
-- Mismatch at codes 0, 2 and 3, and the offset benches at those codes.
-- The random wander of OUT under random data, and any run over the milliseconds of the divider's time constant.
+- The width codes at the crossings, and mismatch and the offset benches at codes 0, 2 and 3.
+- The random wander of OUT under random data, and any transistor run over the milliseconds of the divider's time constant. The model carries the divider's RC for that.
+- Extraction of tx_midrail and of the wiring between the leaves, which are not drawn.
+- Noise, ESD and antenna rules.
