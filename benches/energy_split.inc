@@ -26,13 +26,14 @@ vsense_block_midrail split_vdd split_vdd_midrail 0
 xsplit split_vdd_former split_vdd_shaper_p split_vdd_shaper_n split_vdd_output split_vdd_midrail 0
 + split_ibias split_bias_en split_fire split_pol split_hold split_code0 split_code1 split_out tx_split
 
-* buffers
-xsplit_buffer_fire fire_source 0 0 vlogic vlogic split_fire sky130_fd_sc_hd__buf_2
-xsplit_buffer_pol pol_source 0 0 vlogic vlogic split_pol sky130_fd_sc_hd__buf_2
-xsplit_buffer_bias bias_source 0 0 vlogic vlogic split_bias_en sky130_fd_sc_hd__buf_2
-xsplit_buffer_hold hold_source 0 0 vlogic vlogic split_hold sky130_fd_sc_hd__buf_2
-xsplit_buffer_code0 code0_source 0 0 vlogic vlogic split_code0 sky130_fd_sc_hd__buf_2
-xsplit_buffer_code1 code1_source 0 0 vlogic vlogic split_code1 sky130_fd_sc_hd__buf_2
+* buffers, on a supply of their own so that vlogic feeds only the macro's buffers
+vsplit_logic split_logic 0 {vdd}
+xsplit_buffer_fire fire_source 0 0 split_logic split_logic split_fire sky130_fd_sc_hd__buf_2
+xsplit_buffer_pol pol_source 0 0 split_logic split_logic split_pol sky130_fd_sc_hd__buf_2
+xsplit_buffer_bias bias_source 0 0 split_logic split_logic split_bias_en sky130_fd_sc_hd__buf_2
+xsplit_buffer_hold hold_source 0 0 split_logic split_logic split_hold sky130_fd_sc_hd__buf_2
+xsplit_buffer_code0 code0_source 0 0 split_logic split_logic split_code0 sky130_fd_sc_hd__buf_2
+xsplit_buffer_code1 code1_source 0 0 split_logic split_logic split_code1 sky130_fd_sc_hd__buf_2
 
 * 10 uA reference mirror
 vsplit_reference split_reference_supply 0 {vdd}

@@ -96,4 +96,4 @@ The plan of ustpulse was reviewed before any circuit existed, by hand calculatio
      - The link bench's logic supply feeds only the kit buffers between the co-simulated control and the macro, about a tenth of the control's own energy per symbol.
      - medium
      - The control's energy per symbol comes from the flow's power report at 100 MHz with its activity stated, and the buffers are reported apart.
-     - flow bench (control_energy_pj, 5.84 pJ per symbol at typical, in doc/timing_control.md); the buffers' own supply energy is not reported
+     - flow bench (control_energy_pj, 5.84 pJ per symbol at typical, in doc/timing_control.md); energy bench at tt for the buffers (buffer_energy_pos_pj, buffer_energy_neg_pj)

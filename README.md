@@ -55,7 +55,7 @@ The figures below come from the run `signoff run signoff/ustpulse.toml` of this 
 | Stretch: positive pulse energy | at most 2 | 3.03 | pJ | tt | | missed (stretch) |
 | Stretch: negative pulse energy | at most 2 | 2.71 | pJ | tt | | missed (stretch) |
 
-Only the two stretch rows on energy are missed. They stand in `signoff/pending`. The timing control draws 5.84 pJ per symbol at 100 MHz with back-to-back symbols (the flow's power report at the typical corner, doc/timing_control.md), which is reported apart from the macro's energy and is not part of the energy rows. The full table of every corner and sample is written by each run to `build/signoff/ustpulse/spec/table.md`, and the figures to `values.csv` beside it.
+Only the two stretch rows on energy are missed. They stand in `signoff/pending`. The timing control draws 5.84 pJ per symbol at 100 MHz with back-to-back symbols (the flow's power report at the typical corner, doc/timing_control.md), which is reported apart from the macro's energy and is not part of the energy rows. The six kit buffers that drive the macro's logic pins take 0.12 to 0.13 pJ per symbol (energy bench at tt). The full table of every corner and sample is written by each run to `build/signoff/ustpulse/spec/table.md`, and the figures to `values.csv` beside it.
 
 Each drawn leaf also has its own configuration, with zero DRC errors, an LVS match and one row on the leaf alone (`signoff run signoff/LEAF.toml`, leaves extracted, worst corner ss_cold for every row):
 
@@ -142,7 +142,7 @@ The sign-off configurations are signoff/ustpulse.toml (every row of the specific
 | link | benches/link.sp | ustpulse_ctrl in Icarus through d_cosim sends the pattern B5C31E6A (hex, MSB first) at 20 Msymbol/s; measure/link.py recovers the bits |
 | pulse | benches/pulse.sp | one positive and one negative symbol, with the replica divider for the settled offset; 20 mismatch samples at tt for width, peak, balance and settled offset; width and peak at codes 0, 2 and 3 |
 | pulse_offset_up, pulse_offset_down | benches/pulse_offset_*.sp | the pulse bench with OUT started 0.15 V above or below mid-rail |
-| energy | benches/energy.sp | the same two symbols into an instance of ustpulse_tx, then the clock stopped, next to a second copy wired leaf by leaf (benches/energy_split.inc) |
+| energy | benches/energy.sp | the same two symbols into an instance of ustpulse_tx, then the clock stopped, next to a second copy wired leaf by leaf (benches/energy_split.inc); the macro's input buffers on their own supply (buffer_energy_pos_pj, buffer_energy_neg_pj) |
 | idle | benches/idle.sp | the clock stopped from the start |
 | idle_burst | benches/idle_burst.sp | four bits, then the clock stopped as soon as busy is low |
 | former | benches/tx_pulse_former.sp | the former alone at code 1, loaded with both shapers and tx_output, OUT held at mid-rail; PLS_P and PLS_NB widths at half supply |

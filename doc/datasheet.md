@@ -173,8 +173,9 @@ The stock OpenROAD flow places and routes it on sky130hd with the slow (ss, -40 
 | Macro, positive pulse | 3.03 pJ | energy bench at tt, extracted leaves |
 | Macro, negative pulse | 2.71 pJ | energy bench at tt, extracted leaves |
 | Timing control, per symbol | 5.84 pJ | the flow's power report at the typical corner, 116.7 uW at 100 MHz for 50 ns |
+| Kit buffers on the logic pins, per symbol | 0.117 to 0.127 pJ | energy bench at tt, the six sky130_fd_sc_hd__buf_2 on a supply of their own (buffer_energy_pos_pj, buffer_energy_neg_pj) |
 
-The control's figure assumes back-to-back symbols with random bits, the busiest case, and it is not part of the macro's energy rows. The clock tree takes 40.5 uW of the 116.7 uW. With the clock stopped between symbols the control draws only its leakage. The kit buffers between the control and the macro in the link bench are not reported.
+The control's figure assumes back-to-back symbols with random bits, the busiest case, and it is not part of the macro's energy rows. The clock tree takes 40.5 uW of the 116.7 uW. With the clock stopped between symbols the control draws only its leakage.
 
 ## Stability and start-up
 

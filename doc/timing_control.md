@@ -151,4 +151,4 @@ The energy comes from `report_power` at the typical library (tt, 25 C, 1.8 V) on
 
 bit_data toggles on half the bits (activity 0.1), bit_valid and rst_n stay high. This is the busiest case, so the figure is an upper bound for any data rate. At 116.7 uW, the flip-flops take 49.9 uW, the gates and port buffers 26.3 uW and the clock tree 40.5 uW, which gives 5.84 pJ per symbol. That is the control's own energy, apart from the macro's 3.03 pJ (positive) and 2.71 pJ (negative) per pulse, and it is about three times the design review's estimate of 1.9 pJ, mostly because the flow's clock tree uses clkbuf_8 cells for nine sinks. With the clock stopped the control draws only leakage (0.2 nW at typical).
 
-The link bench's buffer supply (vlogic) is not reported. The link deck saves only ANT and OUT, and its 20-minute run was not repeated for this figure.
+The kit buffers between the logic and the macro's pins are reported apart, from the energy bench at tt, where vlogic feeds only the macro's six sky130_fd_sc_hd__buf_2 (the leaf-by-leaf copy has a supply of its own). Over a pulse's 50 ns slot, less their idle draw, they take 0.127 pJ (positive symbol) and 0.117 pJ (negative symbol), printed as buffer_energy_pos_pj and buffer_energy_neg_pj. In a chip these buffers are the control's output drivers, so their energy goes with the control's figure, not the macro's.
