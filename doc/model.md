@@ -65,7 +65,7 @@ PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/ustpulse.toml model --corner 
 
 ## Results
 
-The figures come from the clean run that `signoff run signoff/ustpulse.toml --only faults` makes of the benches, leaves extracted. `signoff sim` at tt and ss_cold gives the same.
+The figures come from the sign-off run of this revision, `signoff run signoff/ustpulse.toml` (run by `make test`), on the extracted leaves with tx_midrail as schematic. `signoff sim` of the model bench alone at tt and ss_cold gives the same.
 
 | Figure | tt | ss_cold | sf_low | fs_low | ff_hot | Limit |
 |---|---|---|---|---|---|---|
@@ -89,7 +89,7 @@ On the transistors a pulse that follows one of the same polarity comes out withi
 
 `tests/faults/shaper_clamp_unstrapped.patch` leaves out the met2 strap from the clamp drain to the gate node in the shaper plan that both shapers share, with both schematics changed to match. Neither clamp then reaches GP or GN, and between symbols each gate node is held only by its diode. The single pulses that the model is fitted to start from the operating point, while a pulse that follows one of its own polarity starts from wherever the last pulse left its gate node. Any fault without such memory would move the fit and the eight-symbol run together and never fail the model rows. The fault is aimed at model_width.
 
-Under the fault the faults check found model_width missed at every corner:
+Under the fault, the faults check of a `signoff run` on this design found model_width missed at every corner (extracted leaves; the sign-off run of this revision reports the same range, 11.6 to 27.2%):
 
 | Corner | tt | ss_cold | sf_low | fs_low | ff_hot |
 |---|---|---|---|---|---|
