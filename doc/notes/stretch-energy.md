@@ -4,7 +4,7 @@ The pulse energies are 3.03 pJ (positive) and 2.71 pJ (negative) at tt, against 
 
 The output stage's share is set by the peak that ss_cold must still reach. The tt peak is 1.6 to 1.7 times the ss_cold peak, and with 75 mV needed at ss_cold the tt pulse carries about 1 pC through the coupling capacitor.
 
-We ran three attempts at tt on scratch copies, each with the energy bench and the pulse bench at ss_cold:
+We ran three attempts at tt on scratch copies, each with the energy bench and the pulse bench at ss_cold (`signoff sim`, leaves extracted from the changed layout):
 
 | Attempt | Energy, positive / negative (pJ) | ss_cold |
 |---|---|---|
