@@ -35,12 +35,13 @@ xsplit_buffer_hold hold_source 0 0 split_logic split_logic split_hold sky130_fd_
 xsplit_buffer_code0 code0_source 0 0 split_logic split_logic split_code0 sky130_fd_sc_hd__buf_2
 xsplit_buffer_code1 code1_source 0 0 split_logic split_logic split_code1 sky130_fd_sc_hd__buf_2
 
-* 10 uA reference mirror
+* reference mirror and its wiring
 vsplit_reference split_reference_supply 0 {vdd}
-isplit_reference split_reference_gate 0 10u
+isplit_reference split_reference_gate 0 {reference_current}
 xsplit_reference split_reference_gate split_reference_gate split_reference_supply split_reference_supply sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsplit_mirror split_ibias_source split_reference_gate split_reference_supply split_reference_supply sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vsense_split_ibias split_ibias_source split_ibias 0
+csplit_wire_ibias split_ibias 0 50f
 
 * antenna network
 vsense_split_couple split_out split_couple_top 0

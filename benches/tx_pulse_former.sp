@@ -10,11 +10,13 @@
 vsupply vdd 0 {vdd}
 vlogic vlogic 0 {vdd}
 
-* chip reference: 10 uA through a kit pfet mirror into IBIAS
+* chip reference through a kit pfet mirror into IBIAS, over 50 fF of wiring
+.param reference_current=10u
 vreference reference_supply 0 {vdd}
-ireference reference_gate 0 10u
+ireference reference_gate 0 {reference_current}
 xreference reference_gate reference_gate reference_supply reference_supply sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmirror ibias reference_gate reference_supply reference_supply sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cwire_ibias ibias 0 50f
 
 * former and its next stage, wired and loaded as in the macro
 xdut vdd 0 ibias bias_en fire pol code0 code1 pls_p pls_nb tx_pulse_former

@@ -107,7 +107,7 @@ The sizes come from the gm/ID table `doc/tables/gmid.csv` and the starved-invert
 
 ## Layout
 
-`layout/leaves.py` draws the four leaves with gdstk into build/gds (`make layout`). GDS is built, never committed. Transistors are drawn from the kit's layers by one device function, and the resistors and MIM capacitors are the kit's devices. Placement and wiring are written out for each cell.
+The scripts in `layout/` draw the four leaves with gdstk into build/gds (`make layout`), one file for each cell (the two shapers share one plan) around the device function in layout/devices.py, and layout/leaves.py writes them. GDS is built, never committed. Transistors are drawn from the kit's layers by one device function, and the resistors and MIM capacitors are the kit's devices. Placement and wiring are written out for each cell.
 
 | Leaf | Size (um) | Drawn |
 |---|---|---|
