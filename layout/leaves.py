@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the drawn leaves of the ustpulse macro with gdstk: python3 layout/leaves.py OUTDIR."""
+"""Draws the drawn leaves of the ustpulse macro with gdstk: python3 layout/leaves.py OUTDIR [CELL ...]."""
 
 import pathlib
 import sys
@@ -14,12 +14,13 @@ CELLS = {"tx_output": tx_output, "tx_shaper_p": tx_shaper_p, "tx_shaper_n": tx_s
 
 
 def main(arguments):
-    if len(arguments) != 1:
-        print("usage: leaves.py OUTDIR", file=sys.stderr)
+    if not arguments or any(name not in CELLS for name in arguments[1:]):
+        print(f"usage: leaves.py OUTDIR [CELL ...], cells {' '.join(CELLS)}", file=sys.stderr)
         return 2
     folder = pathlib.Path(arguments[0])
     folder.mkdir(parents=True, exist_ok=True)
-    for name, draw in CELLS.items():
+    for name in arguments[1:] or CELLS:
+        draw = CELLS[name]
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         draw(library)
         library.write_gds(folder / f"{name}.gds")

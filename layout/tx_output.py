@@ -35,14 +35,15 @@ def mirror_array(cell, kind, x, y, width, length, pairs, diode_pairs):
 
 def tx_output(library):
     cell = library.new_cell("tx_output")
-    width = 6.0  # finger width, both mirrors
+    width = 5.0  # finger width, both mirrors
     ring_gap = 0.4  # diffusion to tap ring, clear of both implants
 
-    # PMOS mirror: 10 diode and 30 output fingers of 6 um, L 0.2
-    pmos = mirror_array(cell, "pfet", 0, 0, width, 0.2, pairs=20, diode_pairs=5)
-    # NMOS mirror: 2 diode and 10 output fingers of 6 um, L 0.3, its ring 1.2 um clear of the PMOS ring
+    # PMOS mirror: 6 diode and 36 output fingers of 5 um, L 0.2, the diode pairs at 3, 10 and 17 of 21
+    pmos = mirror_array(cell, "pfet", 0, 0, width, 0.2, pairs=21, diode_pairs=3)
+    # NMOS mirror: 2 diode and 12 output fingers of 5 um, L 0.3, the diode pair in the middle of 7; its ring
+    # 1.2 um clear of the PMOS ring
     nmos_x = pmos["diffusion"].x1 + 2 * (ring_gap + 0.41) + 1.2
-    nmos = mirror_array(cell, "nfet", nmos_x, 0, width, 0.3, pairs=6, diode_pairs=1)
+    nmos = mirror_array(cell, "nfet", nmos_x, 0, width, 0.3, pairs=7, diode_pairs=1)
 
     # tap rings, clear of the gate heads above and below
     rings = {}
@@ -70,8 +71,8 @@ def tx_output(library):
             rect(cell, "met1", Box(column.x0, column.y1 - 0.2, column.x1, gate.y1))
 
     # straps in met2: OUT over the lower half of both arrays, the rails over the upper halves
-    out_y0, out_y1 = 0.2, 2.8
-    rail_y0, rail_y1 = 3.2, 5.8
+    out_y0, out_y1 = 0.2, 2.3
+    rail_y0, rail_y1 = 2.7, 4.8
     for device in (pmos, nmos):
         for column in device["output"]:
             stack(cell, Box(column.x0, out_y0, column.x1, out_y1), "met1", "met2")
