@@ -16,6 +16,6 @@ save v(ant) v(out) i(vsense_replica) v(replica_vdd) v(replica_out) v(sheet)
 tran 10p 110n 0 20p
 wrdata pulse.txt v(ant) v(out)
 .include settled_offset.inc
-echo "positive=30.1e-9 negative=80.1e-9 span=3e-9 positive_end=70e-9 negative_end=110e-9 offset=0.15 coupling=$&coupling" > pulse_times.txt
+echo "positive=30.1e-9 negative=80.1e-9 span=3e-9 positive_end=70e-9 negative_end=110e-9 pos_hold=40.1e-9 neg_hold=90.1e-9 offset=0.15 coupling=$&coupling" > pulse_times.txt
 .endc
 .end

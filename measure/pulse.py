@@ -11,6 +11,7 @@ from scipy import optimize
 from . import supply, waveform
 
 FIT_SPAN = 1e-9
+TAIL_DELAY = 2e-9
 FLOOR = 1e-3
 PAIR_RATE = 0.5e6
 LEVEL_SPAN = 1e-9
@@ -95,9 +96,27 @@ def capacitor_step(time, voltage, start, stop, span=LEVEL_SPAN):
     return float(np.mean(after) - np.mean(before))
 
 
+def level_at(time, values, moment):
+    """The waveform interpolated at one moment inside the record."""
+    waveform.covers(time, moment, moment)
+    return float(np.interp(moment, time, values))
+
+
+def tail_charge(time, across, capacitance, peak_time, hold_edge, delay=TAIL_DELAY):
+    """Charge through the coupling capacitor from delay after the pulse's peak to the HOLD edge."""
+    if peak_time + delay >= hold_edge:
+        raise waveform.WaveformError(f"peak at {peak_time:.4g} s leaves no tail before HOLD at {hold_edge:.4g} s")
+    return capacitance * (level_at(time, across, hold_edge) - level_at(time, across, peak_time + delay))
+
+
+def settled_offset_signed(pair_charge, thevenin, rate=PAIR_RATE):
+    """Level, above mid-rail when positive, at which the divider returns the net charge of one pulse pair per period."""
+    return pair_charge * rate * thevenin
+
+
 def settled_offset(pair_charge, thevenin, rate=PAIR_RATE):
-    """Level at which the divider returns the net charge of one pulse pair per period."""
-    return abs(pair_charge) * rate * thevenin
+    """Distance from mid-rail at which the divider returns the net charge of one pulse pair per period."""
+    return abs(settled_offset_signed(pair_charge, thevenin, rate))
 
 
 def highest_rate(pair_charge, thevenin, bound=OFFSET_BOUND):
@@ -108,7 +127,8 @@ def highest_rate(pair_charge, thevenin, bound=OFFSET_BOUND):
 
 
 def report(path, positive_start, negative_start, span, out_target, vdd):
-    """Print the figures of a bench that ran one positive and one negative symbol, and return its table."""
+    """Print the figures of a bench that ran one positive and one negative symbol, and return its table and the two
+    pulses, or None when OUT did not start where the bench meant it."""
     table = waveform.read(path, ["v(ant)", "v(out)"])
     time = table["time"]
     if not waveform.out_start_ok(float(table["v(out)"][0]), out_target, vdd):
@@ -120,11 +140,12 @@ def report(path, positive_start, negative_start, span, out_target, vdd):
         waveform.emit(f"peak_{name}_mv", pulse.peak * 1e3)
         waveform.emit(f"fit_{name}", pulse.fit)
     waveform.emit("peak_balance_pct", balance_pct(positive.peak, negative.peak))
-    return table
+    return table, positive, negative
 
 
-def report_offset(table, settings, divider, temp, first_order):
-    """Print the charge that each pulse leaves on the coupling capacitor, and the offset that the pair settles to."""
+def report_offset(table, settings, divider, temp, first_order, pulses):
+    """Print the charge that each pulse leaves on the coupling capacitor, its tail after the main lobe, and the
+    offset that the pair settles to."""
     time = table["time"]
     across = table["v(out)"] - table["v(ant)"]
     capacitance = settings["coupling"]
@@ -135,11 +156,17 @@ def report_offset(table, settings, divider, temp, first_order):
                               ("neg", settings["negative"], settings["negative_end"])):
         charges[name] = capacitance * capacitor_step(time, across, start, stop)
         waveform.emit(f"charge_{name}_pc", charges[name] * 1e12)
+    for name, found in zip(("pos", "neg"), pulses):
+        if found.width == 0.0:
+            raise waveform.WaveformError(f"no {name} pulse, so its tail has no start")
+        tail = tail_charge(time, across, capacitance, found.peak_time, settings[f"{name}_hold"])
+        waveform.emit(f"tail_charge_{name}_pc", abs(tail) * 1e12)
     pair = charges["pos"] + charges["neg"]
     thevenin = supply.divider_thevenin(divider["v(replica_vdd)"], divider["i(vsense_replica)"], temp, first_order)
     waveform.emit("pair_charge_pc", pair * 1e12)
     waveform.emit("divider_thevenin_mohm", thevenin * 1e-6)
     waveform.emit("settled_offset_mv", settled_offset(pair, thevenin) * 1e3)
+    waveform.emit("settled_offset_signed_mv", settled_offset_signed(pair, thevenin) * 1e3)
     waveform.emit("highest_rate_mpps", min(highest_rate(pair, thevenin), RATE_CEILING) * 1e-6)
 
 
@@ -157,11 +184,13 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     settings = waveform.settings(os.path.join(folder, "pulse_times.txt"),
-                                 ["positive", "negative", "span", "offset", "positive_end", "negative_end", "coupling"])
-    table = report(os.path.join(folder, "pulse.txt"), settings["positive"], settings["negative"], settings["span"],
+                                 ["positive", "negative", "span", "offset", "positive_end", "negative_end", "coupling",
+                                  "pos_hold", "neg_hold"])
+    found = report(os.path.join(folder, "pulse.txt"), settings["positive"], settings["negative"], settings["span"],
                    vdd / 2 + settings["offset"], vdd)
-    if table is not None:
-        report_offset(table, settings, read_replica(folder, vdd), temp, supply.read_tc1(folder))
+    if found is not None:
+        table, *pulses = found
+        report_offset(table, settings, read_replica(folder, vdd), temp, supply.read_tc1(folder), pulses)
 
 
 if __name__ == "__main__":

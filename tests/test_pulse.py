@@ -106,8 +106,15 @@ def test_settled_offset_known_answer():
     assert pulse.settled_offset(-0.2e-12, 2e6) == pytest.approx(0.2)
 
 
-def offset_folder(folder, charge_pos=1.0e-12, charge_neg=-0.8e-12, coupling=1e-9, divider="2.25e-7 1.8 0.9", times=None):
-    """A pulse bench at 25 C: two Gaussians at the antenna, each leaving its charge on the coupling capacitor."""
+def ramp(time, start, stop):
+    return np.clip((time - start) / (stop - start), 0.0, 1.0)
+
+
+def offset_folder(folder, charge_pos=1.0e-12, charge_neg=-0.8e-12, coupling=1e-9, divider="2.25e-7 1.8 0.9", times=None,
+                  tails=None):
+    """A pulse bench at 25 C: two Gaussians at the antenna, each leaving its charge on the coupling capacitor.
+
+    tails adds (charge, start, stop) ramps to the capacitor voltage after the pulses."""
     time = np.linspace(0, 110e-9, 11001)
     sigma = 300e-12 / 2.3548
     ant = 0.09 * np.exp(-0.5 * ((time - 31e-9) / sigma) ** 2) - 0.08 * np.exp(-0.5 * ((time - 81e-9) / sigma) ** 2)
@@ -115,12 +122,15 @@ def offset_folder(folder, charge_pos=1.0e-12, charge_neg=-0.8e-12, coupling=1e-9
         return 0.5 * (1 + np.tanh((time - centre) / 0.2e-9))
 
     across = 0.9 + charge_pos / coupling * step(31.5e-9) + charge_neg / coupling * step(81.5e-9)
+    for charge, start, stop in tails or []:
+        across = across + charge / coupling * ramp(time, start, stop)
     rows = "\n".join(f"{t:.9e} {a:.9e} {a + c:.9e}" for t, a, c in zip(time, ant, across))
     (folder / "pulse.txt").write_text("time v(ant) v(out)\n" + rows + "\n")
     (folder / "divider.txt").write_text(f"time i(vsense_replica) v(replica_vdd) v(replica_out)\n0 {divider}\n")
     (folder / "divider_sheet.txt").write_text("sheet=2000\n")
     if times is None:
-        times = f"positive=30.1e-9 negative=80.1e-9 span=3e-9 positive_end=70e-9 negative_end=110e-9 offset=0 coupling={coupling}"
+        times = (f"positive=30.1e-9 negative=80.1e-9 span=3e-9 positive_end=70e-9 negative_end=110e-9 pos_hold=40.1e-9 "
+                 f"neg_hold=90.1e-9 offset=0 coupling={coupling}")
     (folder / "pulse_times.txt").write_text(times + "\n")
 
 
@@ -146,6 +156,41 @@ def test_pulse_bench_offset_both_signs(tmp_path, monkeypatch, capsys, charge_pos
     printed = run_pulse(tmp_path, monkeypatch, capsys)
     assert printed["pair_charge_pc"] == pytest.approx(sign * 0.2, rel=1e-2)
     assert printed["settled_offset_mv"] == pytest.approx(200, rel=1e-2)
+    assert printed["settled_offset_signed_mv"] == pytest.approx(sign * 200, rel=1e-2)
+
+
+def test_pulse_bench_without_tails(tmp_path, monkeypatch, capsys):
+    offset_folder(tmp_path)
+    printed = run_pulse(tmp_path, monkeypatch, capsys)
+    assert printed["tail_charge_pos_pc"] == pytest.approx(0.0, abs=1e-4)
+    assert printed["tail_charge_neg_pc"] == pytest.approx(0.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("tail_pos, tail_neg", [(0.1e-12, -0.04e-12), (0.04e-12, -0.1e-12)])
+def test_pulse_bench_tail_known_answer(tmp_path, monkeypatch, capsys, tail_pos, tail_neg):
+    # each tail runs from 1 ns after its peak to 1 ns before HOLD, so only 2 ns of it are left out
+    offset_folder(tmp_path, tails=[(tail_pos, 32e-9, 39e-9), (tail_neg, 82e-9, 89e-9)])
+    printed = run_pulse(tmp_path, monkeypatch, capsys)
+    assert printed["tail_charge_pos_pc"] == pytest.approx(abs(tail_pos) * 1e12 * 6 / 7, rel=1e-2)
+    assert printed["tail_charge_neg_pc"] == pytest.approx(abs(tail_neg) * 1e12 * 6 / 7, rel=1e-2)
+    assert printed["charge_pos_pc"] == pytest.approx(1.0 + tail_pos * 1e12, rel=1e-3)
+
+
+def test_pulse_bench_tail_stops_at_hold(tmp_path, monkeypatch, capsys):
+    offset_folder(tmp_path, tails=[(0.1e-12, 41e-9, 45e-9), (-0.1e-12, 91e-9, 95e-9)])
+    printed = run_pulse(tmp_path, monkeypatch, capsys)
+    assert printed["tail_charge_pos_pc"] == pytest.approx(0.0, abs=1e-4)
+    assert printed["tail_charge_neg_pc"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_tail_needs_room_before_hold():
+    time = np.linspace(0, 50e-9, 5001)
+    across = np.full(len(time), 0.9)
+    assert pulse.tail_charge(time, across, 1e-9, 31e-9, 40e-9) == pytest.approx(0.0)
+    with pytest.raises(waveform.WaveformError):
+        pulse.tail_charge(time, across, 1e-9, 39e-9, 40e-9)
+    with pytest.raises(waveform.WaveformError):
+        pulse.tail_charge(time, across, 1e-9, 31e-9, 60e-9)
 
 
 def test_pulse_bench_offset_scales_with_capacitor_and_divider(tmp_path, monkeypatch, capsys):
@@ -157,10 +202,12 @@ def test_pulse_bench_offset_scales_with_capacitor_and_divider(tmp_path, monkeypa
 
 
 @pytest.mark.parametrize("times", [
-    "positive=30.1e-9 negative=80.1e-9 span=3e-9 positive_end=70e-9 negative_end=110e-9 offset=0",
-    "positive=30.1e-9 negative=80.1e-9 span=3e-9 positive_end=70e-9 negative_end=120e-9 offset=0 coupling=1e-9",
-    "positive=30.1e-9 negative=80.1e-9 span=3e-9 positive_end=70e-9 negative_end=110e-9 offset=0 coupling=1n",
-    "positive=30.1e-9 negative=80.1e-9 span=3e-9 positive_end=70e-9 negative_end=110e-9 offset=0 coupling=0",
+    "positive=30.1e-9 negative=80.1e-9 span=3e-9 positive_end=70e-9 negative_end=110e-9 offset=0 coupling=1e-9",
+    "positive=30.1e-9 negative=80.1e-9 span=3e-9 positive_end=70e-9 negative_end=110e-9 pos_hold=40.1e-9 neg_hold=90.1e-9 offset=0",
+    "positive=30.1e-9 negative=80.1e-9 span=3e-9 positive_end=70e-9 negative_end=120e-9 pos_hold=40.1e-9 neg_hold=90.1e-9 offset=0 coupling=1e-9",
+    "positive=30.1e-9 negative=80.1e-9 span=3e-9 positive_end=70e-9 negative_end=110e-9 pos_hold=40.1e-9 neg_hold=x offset=0 coupling=1e-9",
+    "positive=30.1e-9 negative=80.1e-9 span=3e-9 positive_end=70e-9 negative_end=110e-9 pos_hold=40.1e-9 neg_hold=90.1e-9 offset=0 coupling=1n",
+    "positive=30.1e-9 negative=80.1e-9 span=3e-9 positive_end=70e-9 negative_end=110e-9 pos_hold=40.1e-9 neg_hold=90.1e-9 offset=0 coupling=0",
 ])
 def test_pulse_bench_bad_settings_fail(tmp_path, monkeypatch, capsys, times):
     offset_folder(tmp_path, times=times)
