@@ -35,15 +35,14 @@ def mirror_array(cell, kind, x, y, width, length, pairs, diode_pairs):
 
 def tx_output(library):
     cell = library.new_cell("tx_output")
-    width = 5.0  # finger width, both mirrors
     ring_gap = 0.4  # diffusion to tap ring, clear of both implants
 
-    # PMOS mirror: 6 diode and 36 output fingers of 5 um, L 0.2, the diode pairs at 3, 10 and 17 of 21
-    pmos = mirror_array(cell, "pfet", 0, 0, width, 0.2, pairs=21, diode_pairs=3)
-    # NMOS mirror: 2 diode and 12 output fingers of 5 um, L 0.3, the diode pair in the middle of 7; its ring
-    # 1.2 um clear of the PMOS ring
+    # PMOS mirror: 10 diode and 30 output fingers of 6 um, L 0.2
+    pmos = mirror_array(cell, "pfet", 0, 0, 6.0, 0.2, pairs=20, diode_pairs=5)
+    # NMOS mirror: 4 diode and 20 output fingers of 3 um, L 0.3, the two diode pairs at 3 and 8 of 12 so that
+    # their centroid is the array's; its ring 1.2 um clear of the PMOS ring
     nmos_x = pmos["diffusion"].x1 + 2 * (ring_gap + 0.41) + 1.2
-    nmos = mirror_array(cell, "nfet", nmos_x, 0, width, 0.3, pairs=7, diode_pairs=1)
+    nmos = mirror_array(cell, "nfet", nmos_x, 0, 3.0, 0.3, pairs=12, diode_pairs=2)
 
     # tap rings, clear of the gate heads above and below
     rings = {}
@@ -70,25 +69,28 @@ def tx_output(library):
         for column in device["diode"]:
             rect(cell, "met1", Box(column.x0, column.y1 - 0.2, column.x1, gate.y1))
 
-    # straps in met2: OUT over the lower half of both arrays, the rails over the upper halves
-    out_y0, out_y1 = 0.2, 2.3
-    rail_y0, rail_y1 = 2.7, 4.8
-    for device in (pmos, nmos):
+    # straps in met2: OUT over the lower part of each array, the rails over the upper part
+    straps = {"pmos": ((0.2, 2.8), (3.2, 5.8)), "nmos": ((0.2, 1.3), (1.7, 2.8))}
+    for name, device in (("pmos", pmos), ("nmos", nmos)):
+        (out_y0, out_y1), (rail_y0, rail_y1) = straps[name]
         for column in device["output"]:
             stack(cell, Box(column.x0, out_y0, column.x1, out_y1), "met1", "met2")
         for column in device["rail"]:
             stack(cell, Box(column.x0, rail_y0, column.x1, rail_y1), "met1", "met2")
-    out = rect(cell, "met2", Box(pmos["output"][0].x0, out_y0, nmos["output"][-1].x1, out_y1))
+    rect(cell, "met2", Box(pmos["output"][0].x0, 0.2, pmos["output"][-1].x1, 2.8))
+    out = rect(cell, "met2", Box(pmos["output"][0].x0, 0.2, nmos["output"][-1].x1, 1.3))
 
     # rails reach over the side strips of their rings, tied there too
     pmos_sides, nmos_sides = rings["pmos"][1], rings["nmos"][1]
-    for side in (pmos_sides["left"], pmos_sides["right"], nmos_sides["left"], nmos_sides["right"]):
-        centre = side.center[0]
-        stack(cell, Box(centre - 0.205, rail_y0, centre + 0.205, rail_y1), "li", "met2")
+    for name, sides in (("pmos", pmos_sides), ("nmos", nmos_sides)):
+        rail_y0, rail_y1 = straps[name][1]
+        for side in (sides["left"], sides["right"]):
+            centre = side.center[0]
+            stack(cell, Box(centre - 0.205, rail_y0, centre + 0.205, rail_y1), "li", "met2")
     cell_x0 = pmos_inner.x0 - 0.41 - 0.25
     cell_x1 = rings["nmos"][0].x1 + 0.41 + 0.25
-    vdd = rect(cell, "met2", Box(cell_x0, rail_y0, pmos_sides["right"].x1, rail_y1))
-    vss = rect(cell, "met2", Box(nmos_sides["left"].x0, rail_y0, cell_x1, rail_y1))
+    vdd = rect(cell, "met2", Box(cell_x0, straps["pmos"][1][0], pmos_sides["right"].x1, straps["pmos"][1][1]))
+    vss = rect(cell, "met2", Box(nmos_sides["left"].x0, straps["nmos"][1][0], cell_x1, straps["nmos"][1][1]))
 
     # gate straps in met2 over each gate bar, GP out to the left edge and GN to the right
     gate_straps = {}
