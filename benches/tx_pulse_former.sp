@@ -11,7 +11,7 @@ vsupply vdd 0 {vdd}
 vlogic vlogic 0 {vdd}
 
 * chip reference through a kit pfet mirror into IBIAS, over 50 fF of wiring
-.param reference_current=5u
+.param reference_current=10u
 vreference reference_supply 0 {vdd}
 ireference reference_gate 0 {reference_current}
 xreference reference_gate reference_gate reference_supply reference_supply sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -18,71 +18,71 @@ FORMER_GAP = 0.8  # between the diffusions of neighbouring slots
 # slots from west to east: (nfet, pfet), each (width, length, columns from west, gate) or None
 # Multi-finger devices list one column per source or drain; fingers sit between neighbouring columns.
 FORMER_SLOTS = [
-    # code and BIAS_EN buffers
-    ((0.42, 0.15, ["VSS", "code0_b"], "CODE0"), (0.84, 0.2, ["VDD", "code0_b"], "CODE0")),
-    ((0.42, 0.15, ["VSS", "code1_b"], "CODE1"), (0.84, 0.2, ["VDD", "code1_b"], "CODE1")),
-    ((0.42, 0.15, ["VSS", "en_b"], "BIAS_EN"), (0.84, 0.2, ["VDD", "en_b"], "BIAS_EN")),
-    ((0.42, 0.15, ["VSS", "en"], "en_b"), (0.84, 0.2, ["VDD", "en"], "en_b")),
-    # gated bias
-    ((1.26, 1.0, ["IBIAS", "diode_s"], "IBIAS"), None),
-    ((0.42, 0.4, ["diode_s", "VSS"], "en"), (0.42, 1.0, ["IBIAS", "VDD"], "en")),
-    # starve legs next to the diode to keep IBIAS short, then their footers
-    ((2.8, 0.3, ["starve", "base_s"], "IBIAS"), None),
-    ((2.8, 0.3, ["starve", "leg0_s"], "IBIAS"), None),
-    ((2.8, 0.3, ["leg1_s", "starve", "leg1_s"], "IBIAS"), None),
-    ((1.26, 0.15, ["base_s", "VSS"], "VDD"), None),
-    ((1.26, 0.15, ["leg0_s", "VSS"], "code0_b"), None),
-    ((2.52, 0.15, ["leg1_s", "VSS"], "code1_b"), None),
-    # delay line and line_b buffer
-    ((1.0, 0.15, ["starve", "line2"], "line1"), (1.0, 0.2, ["VDD", "line2"], "line1")),
-    ((0.42, 0.3, ["VSS", "VSS"], "line2"), None),
-    ((0.7, 0.15, ["VSS", "line_b"], "line2"), (1.4, 0.2, ["VDD", "line_b"], "line2")),
-    ((0.84, 0.15, ["VSS", "line_bn"], "line_b"), (1.68, 0.2, ["VDD", "line_bn"], "line_b")),
-    ((1.5, 0.15, ["VSS", "line_bb"], "line_bn"), (3.0, 0.2, ["VDD", "line_bb"], "line_bn")),
-    ((0.42, 0.15, ["VSS", "line1"], "fire_i"), (0.84, 0.2, ["VDD", "line1"], "fire_i")),
-    # POL buffers
+    ((0.42, 0.15, ["VSS", "fire_b"], "FIRE"), (0.84, 0.2, ["VDD", "fire_b"], "FIRE")),
+    ((1.68, 0.15, ["VSS", "fire_i"], "fire_b"), (3.36, 0.2, ["VDD", "fire_i"], "fire_b")),
     ((0.42, 0.15, ["VSS", "pol_b"], "POL"), (0.84, 0.2, ["VDD", "pol_b"], "POL")),
     ((0.42, 0.15, ["VSS", "pol_i"], "pol_b"), (0.84, 0.2, ["VDD", "pol_i"], "pol_b")),
-    # PLS_P driver, then the positive NOR3 with its pfets in series from VDD
-    ((1.2, 0.15, ["VSS", "PLS_P"], "drvp_b"), (1.5, 0.2, ["VDD", "PLS_P", "VDD"], "drvp_b")),
-    ((1.2, 0.15, ["VSS", "drvp_b"], "nor_p"), (3.0, 0.2, ["VDD", "drvp_b"], "nor_p")),
-    ((0.42, 0.15, ["VSS", "nor_p"], "pol_b"), (2.0, 0.2, ["VDD", "norp_1"], "pol_b")),
-    ((1.0, 0.15, ["VSS", "nor_p"], "line_bb"), (2.0, 0.2, ["norp_1", "norp_2"], "line_bb")),
-    ((0.42, 0.15, ["VSS", "nor_p"], "fire_i"), (2.0, 0.2, ["norp_2", "nor_p"], "fire_i")),
-    # FIRE buffers between the two NOR3 gates
-    ((0.42, 0.15, ["VSS", "fire_b"], "FIRE"), (0.84, 0.2, ["VDD", "fire_b"], "FIRE")),
-    ((0.84, 0.15, ["VSS", "fire_i"], "fire_b"), (1.68, 0.2, ["VDD", "fire_i"], "fire_b")),
-    # negative NOR3, mirrored, then the PLS_NB driver
-    ((0.42, 0.15, ["VSS", "nor_n"], "fire_i"), (2.0, 0.2, ["norn_2", "nor_n"], "fire_i")),
-    ((1.0, 0.15, ["VSS", "nor_n"], "line_bb"), (2.0, 0.2, ["norn_1", "norn_2"], "line_bb")),
-    ((0.42, 0.15, ["VSS", "nor_n"], "pol_i"), (2.0, 0.2, ["VDD", "norn_1"], "pol_i")),
-    ((1.2, 0.15, ["VSS", "drvn_b"], "nor_n"), (3.0, 0.2, ["VDD", "drvn_b"], "nor_n")),
-    ((1.0, 0.15, ["VSS", "drvn"], "drvn_b"), (1.5, 0.2, ["VDD", "drvn", "VDD"], "drvn_b")),
-    ((2.2, 0.15, ["VSS", "PLS_NB"], "drvn"), (3.0, 0.2, ["VDD", "PLS_NB", "VDD"], "drvn")),
+    ((0.42, 0.15, ["VSS", "en_b"], "BIAS_EN"), (0.84, 0.2, ["VDD", "en_b"], "BIAS_EN")),
+    ((0.42, 0.15, ["VSS", "en"], "en_b"), (0.84, 0.2, ["VDD", "en"], "en_b")),
+    ((0.42, 0.15, ["VSS", "code0_b"], "CODE0"), (0.84, 0.2, ["VDD", "code0_b"], "CODE0")),
+    ((0.42, 0.15, ["VSS", "code1_b"], "CODE1"), (0.84, 0.2, ["VDD", "code1_b"], "CODE1")),
+    # gated bias
+    ((0.42, 1.0, ["IBIAS", "diode_s"], "IBIAS"), None),
+    ((0.84, 0.15, ["diode_s", "VSS"], "en"), (0.42, 1.0, ["IBIAS", "VDD"], "en")),
+    # starve legs next to the diode to keep IBIAS short, then their footers
+    ((0.55, 0.27, ["starve", "base_s"], "IBIAS"), None),
+    ((0.55, 0.27, ["starve", "leg0_s"], "IBIAS"), None),
+    ((0.55, 0.27, ["leg1_s", "starve", "leg1_s"], "IBIAS"), None),
+    ((0.84, 0.15, ["base_s", "VSS"], "VDD"), None),
+    ((0.84, 0.15, ["leg0_s", "VSS"], "code0_b"), None),
+    ((1.68, 0.15, ["leg1_s", "VSS"], "code1_b"), None),
+    # delay line
+    ((0.42, 0.15, ["VSS", "line1"], "fire_i"), (0.84, 0.2, ["VDD", "line1"], "fire_i")),
+    ((1.0, 0.15, ["starve", "line2"], "line1"), (1.0, 0.2, ["VDD", "line2"], "line1")),
+    ((0.42, 0.3, ["VSS", "VSS"], "line2"), None),
+    ((1.0, 0.15, ["VSS", "line_b"], "line2"), (2.0, 0.2, ["VDD", "line_b"], "line2")),
+    ((1.68, 0.15, ["VSS", "line_bn"], "line_b"), (3.36, 0.2, ["VDD", "line_bn"], "line_b")),
+    ((1.5, 0.15, ["VSS", "line_bb", "VSS"], "line_bn"), (3.0, 0.2, ["VDD", "line_bb", "VDD"], "line_bn")),
+    # positive NOR3, its pfets in series from VDD
+    ((0.84, 0.15, ["VSS", "nor_p"], "pol_b"), (2.0, 0.2, ["VDD", "norp_1", "VDD"], "pol_b")),
+    ((2.0, 0.15, ["VSS", "nor_p"], "line_bb"), (2.0, 0.2, ["norp_1", "norp_2", "norp_1"], "line_bb")),
+    ((0.84, 0.15, ["VSS", "nor_p"], "fire_i"), (2.0, 0.2, ["norp_2", "nor_p", "norp_2"], "fire_i")),
+    # negative NOR3
+    ((0.84, 0.15, ["VSS", "nor_n"], "pol_i"), (2.0, 0.2, ["VDD", "norn_1", "VDD"], "pol_i")),
+    ((2.0, 0.15, ["VSS", "nor_n"], "line_bb"), (2.0, 0.2, ["norn_1", "norn_2", "norn_1"], "line_bb")),
+    ((0.84, 0.15, ["VSS", "nor_n"], "fire_i"), (2.0, 0.2, ["norn_2", "nor_n", "norn_2"], "fire_i")),
+    # drivers
+    ((0.96, 0.15, ["VSS", "drvp_b", "VSS"], "nor_p"), (3.0, 0.2, ["VDD", "drvp_b", "VDD"], "nor_p")),
+    ((2.0, 0.15, ["VSS", "PLS_P"], "drvp_b"), (3.5, 0.2, ["VDD", "PLS_P", "VDD"], "drvp_b")),
+    ((1.2, 0.15, ["VSS", "drvn_b", "VSS"], "nor_n"), (3.0, 0.2, ["VDD", "drvn_b", "VDD"], "nor_n")),
+    ((2.0, 0.15, ["VSS", "drvn", "VSS"], "drvn_b"), (3.0, 0.2, ["VDD", "drvn", "VDD", "drvn", "VDD"], "drvn_b")),
+    ((2.0, 0.15, ["VSS", "PLS_NB", "VSS"], "drvn"), (3.5, 0.2, ["VDD", "PLS_NB", "VDD", "PLS_NB", "VDD"], "drvn")),
 ]
 
 # met2 tracks of each channel, nets from west to east on each; the lower and upper channels count from their row outward
 FORMER_TRACKS = {
     "lower": [
-        ["code0_b", "code1_b", "en_b", "en", "IBIAS", "diode_s", "starve", "line_b", "line_bn", "line_bb", "line1",
-         "pol_b", "pol_i", "PLS_P", "drvp_b", "nor_p", "fire_b", "fire_i", "nor_n", "drvn_b", "drvn", "PLS_NB"],
-        ["base_s", "line2"],
+        ["fire_b", "fire_i", "pol_b", "pol_i", "en_b", "en", "code0_b", "code1_b", "IBIAS", "diode_s", "base_s",
+         "line1", "line2", "line_b", "line_bn", "line_bb", "nor_p", "nor_n", "drvp_b", "PLS_P", "drvn_b", "drvn",
+         "PLS_NB"],
+        ["starve"],
         ["leg0_s"],
         ["leg1_s"],
     ],
     "middle": [
-        ["CODE0", "CODE1", "BIAS_EN", "en", "line1", "POL", "pol_i", "drvn_b"],
-        ["code0_b", "line2", "line_bn", "fire_i", "drvn"],
-        ["code1_b", "line_b", "line_bb"],
-        ["en_b", "IBIAS", "pol_b", "FIRE", "nor_n"],
-        ["drvp_b", "fire_b"],
-        ["nor_p"],
+        ["FIRE", "POL", "BIAS_EN", "CODE0", "CODE1", "IBIAS", "line1", "line_b", "line_bb", "drvp_b", "drvn_b"],
+        ["fire_b", "en_b", "code0_b", "line2", "nor_p", "drvn"],
+        ["fire_i"],
+        ["pol_b", "nor_n"],
+        ["pol_i"],
+        ["en"],
+        ["code1_b", "line_bn"],
     ],
     "upper": [
-        ["code0_b", "code1_b", "en_b", "en", "IBIAS", "line2", "line_b", "line_bn", "line_bb", "line1", "pol_b",
-         "pol_i", "PLS_P", "drvp_b", "nor_p", "fire_b", "fire_i", "norn_2", "drvn_b", "drvn", "PLS_NB"],
-        ["norp_1", "nor_n", "norn_1"],
-        ["norp_2"],
+        ["fire_b", "fire_i", "pol_b", "pol_i", "en_b", "en", "code0_b", "code1_b", "IBIAS", "line1", "line2", "line_b",
+         "line_bn", "line_bb", "nor_p", "nor_n", "drvp_b", "PLS_P", "drvn_b", "drvn", "PLS_NB"],
+        ["norp_1", "norn_1"],
+        ["norp_2", "norn_2"],
     ],
 }
 FORMER_PORTS = {"IBIAS": "middle", "BIAS_EN": "middle", "FIRE": "middle", "POL": "middle", "CODE0": "middle",

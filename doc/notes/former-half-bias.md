@@ -1,6 +1,8 @@
-# tx_pulse_former at 5 uA
+# tx_pulse_former at 5 uA, not kept
 
-The former now takes 5 uA on IBIAS, through the 50 fF of wiring that every bench carries. The diode is one finger of 1.26/1 um running at about 0.2 V overdrive, and each starve leg finger is 2.8/0.3 um. The legs keep their 1, 1 and 2 fingers (codes 0 to 3 run 4, 3, 2 and 1 fingers). Every device now has the junction areas and finger count of its drawing, 0.36 um2 per um of width for a contacted column with its own diffusion, and xmp_drvn3 is nf=2 as drawn.
+This former was built and drawn, passed its own configuration and then was set aside. On the macro its narrower pulses broke binding rows, and its width spread under mismatch grew. The last section gives the macro figures, and the former of before (10 uA) stands in the design.
+
+This former took 5 uA on IBIAS, through the 50 fF of wiring that every bench carries. The diode is one finger of 1.26/1 um running at about 0.2 V overdrive, and each starve leg finger is 2.8/0.3 um. The legs keep their 1, 1 and 2 fingers (codes 0 to 3 run 4, 3, 2 and 1 fingers). Every device now has the junction areas and finger count of its drawing, 0.36 um2 per um of width for a contacted column with its own diffusion, and xmp_drvn3 is nf=2 as drawn.
 
 ## Bias line start
 
@@ -73,3 +75,16 @@ The pulse bench at every corner and code (`signoff sim signoff/ustpulse.toml pul
 ## Fault
 
 tests/faults/pls_nb_uninverted.patch was regenerated against the new files. Applied to a scratch copy, the idle bench at tt gives out_start_error_pct = 99.996.
+
+## On the macro
+
+The antenna width falls faster than the PLS width, at about 1.15 ps per ps at tt, and the ratio of the slow to the fast corner leaves no room under the 427.5 ps ceiling. We trimmed the line2 load (xmn_load, w 0.42 um) in three steps and ran the pulse bench on the extracted leaves with the released shapers (`signoff sim signoff/ustpulse.toml pulse`, five corners, codes 0 to 3):
+
+| xmn_load l (um) | PLS_NB at ss_cold (ps) | Narrowest width at the antenna (ps) | Least peak (mV) |
+|---|---|---|---|
+| 0.3 | 419.7 | 137 (ff_hot, code 0) | 73.4 (sf_low, code 1, negative) |
+| 0.5 | 429.1 | 142.4 (ff_hot, code 0) | 70.5 (sf_low, code 0, negative) |
+| 0.75 | 442.6 | 150.8 (ff_hot, code 0) | 74.9 (sf_low, code 0, negative) |
+| 0.9 | 450.1 | 155.2 (ff_hot, code 0) | 78.5 (sf_low, code 0, negative) |
+
+No trim held the 150 ps width, the 75 mV peak and the 450 ps former row together, so the 10 uA former came back. Its pulse energies with the release were 2.57 and 2.29 pJ at tt at the first trim, against 2 pJ for the stretch rows.
