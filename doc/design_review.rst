@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ustpulse was reviewed before any circuit existed, by hand calculation against the kit's model files. The table keeps each finding with its failing case, its severity, the fix that went into the design and the test or run of this project that covers it. Findings 1 to 9 come from the first review of the plan. Finding 10 comes from a second reading of the plan and the specification, which ran no simulation. Findings 11 to 17 come from a review of the first cut's netlists and waveforms (the pulse, pulse_offset and energy benches at the five corners, schematic) and of the work planned next, by hand calculation with the kit's files.
+The plan of ustpulse was reviewed before any circuit existed, by hand calculation against the kit's model files. The table keeps each finding with its failing case, its severity, the fix that went into the design and the test or run of this project that covers it. Findings 1 to 9 come from the first review of the plan. Finding 10 comes from a second reading of the plan and the specification, which ran no simulation. Findings 11 to 17 come from a review of the first cut's netlists and waveforms (the pulse, pulse_offset and energy benches at the five corners, schematic) and of the work planned next, by hand calculation with the kit's files. Findings 18 to 22 come from runs of the revision with every leaf drawn (leaves extracted), and findings 24 to 26 from a reading of the work planned after it, by hand calculation. Findings 21, 23 and 27 belong to later steps and are not yet in this table.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,38 @@ The plan of ustpulse was reviewed before any circuit existed, by hand calculatio
      - medium
      - The control's energy per symbol comes from the flow's power report at 100 MHz with its activity stated, and the buffers are reported apart.
      - flow bench (control_energy_pj, 5.84 pJ per symbol at typical, in doc/timing_control.md); energy bench at tt for the buffers (buffer_energy_pos_pj, buffer_energy_neg_pj)
+   * - 18
+     - After the shaper switch opens, only the diode recharges GP (GN), so the output device conducts until HOLD returns about 8 ns later (85 uA 1 ns after the positive pulse at tt). The tail carried 0.138 pC of the positive pulse and 0.097 pC of the negative one, and the pair's net charge rested on subthreshold current and on the HOLD edge.
+     - high
+     - Each shaper releases its own gate node: a delay of about 0.5 to 1 ns from the end of its own input pulse, built from a starved inverter and a restoring inverter, then two devices in series pull GP to VDD (GN to VSS) for a window set by a second starved inverter. The HOLD clamps stay for leakage. The pair charge was recentred afterwards.
+     - ``tail_charge_pos_pc`` and ``tail_charge_neg_pc`` (at most 0.02 pC at every corner, pulse bench); planted fault ``release_unconnected``
+   * - 19
+     - The settled offset under mismatch was held at tt alone. The pair charge had a sigma of 0.035 pC, and 20 samples at sf_low and fs_low settled at up to 116 mV against 75 mV.
+     - high
+     - The pair charge's variance was split by device group (doc/notes/pair-charge-variance-split.md). The two NOR3 gates with their drivers carried most of it, so their devices and the line_bb buffer that drives them were doubled, and the pair was recentred with the PLS_P driver and the negative shaper's resistor.
+     - ``settled_offset_mismatch``, ``settled_offset_mismatch_sf_low``, ``settled_offset_mismatch_fs_low``, ``peak_balance_mismatch_sf_low``, ``peak_balance_mismatch_fs_low``; stretch row ``settled_offset_3sigma``
+   * - 20
+     - The former's own row missed at the crossing ss, 1.62 V, 70 C (PLS_NB 455.1 ps against 450), had 3 ps to spare at ss_cold, and the crossings record said every row was met although it ran only the pulse and idle benches.
+     - medium
+     - ``make crossings`` runs every leaf's own bench as well, and doc/crossings.md records every figure, misses included. The 5% margin is a project row of the former's configuration. It is not met yet, and doc/notes/former-width-margin.md records the attempts.
+     - ``pls_p_width_margin``, ``pls_nb_width_margin`` (tx_pulse_former configuration); doc/crossings.md
+   * - 22
+     - The NMOS mirror's single diode pair sat at position 2 of 6 in tx_output. The schematics gave 0.29 um2 of junction area per um of width where the drawing has 0.36, and one driver's finger count differed from the layout.
+     - low
+     - The NMOS mirror is 24 fingers of 3 um with its two diode pairs at positions 3 and 8 of 12, so their centroid is the array's. Every schematic device carries the drawn junction areas and finger count, checked against Magic's extraction.
+     - LVS of every leaf; pulse bench
+   * - 24
+     - With the release in place, the planted model fault of clamps left unstrapped no longer leaves memory from one symbol to the next, so the model rows would not catch it. A release left unconnected is a static slip that a refitted model cannot see.
+     - high
+     - The model fault now leaves both the release and the clamp straps off in the shared shaper plan, so each gate node creeps back on its diode alone between symbols. The release slip has a fault of its own, caught by the tail rows.
+     - model bench under ``shaper_clamp_unstrapped`` (``model_width``); ``release_unconnected`` (``tail_charge_pos_pc``)
+   * - 25
+     - A three-sigma settled-offset row was out of reach as planned. Without the tails about 0.032 pC of sigma was left, the width difference between the polarities dominated, larger mirror ratios would raise the mirror's share, and the release moved the nominal pair charge by -0.04 pC.
+     - high
+     - The variance split came first, the main-lobe contributors in the pulse former were sized before any ratio was raised, and the pair was recentred after the release. The mirror ratios stayed at 3 and 5, because ratio 6 broke the balance rows (doc/notes/shaper-release.md). Every-sample rows hold at tt, sf_low and fs_low, and the three-sigma row is printed as a stretch row.
+     - ``settled_offset_mismatch`` rows; ``settled_offset_3sigma`` (stretch); datasheet figures of the pair charge's mean and sigma
+   * - 26
+     - The 2 pJ budget left out what the first step adds: the IBIAS line sits at VDD at idle, so chip wiring on it swings about 0.75 V each symbol, and the release's delay and pull were not priced.
+     - medium
+     - Every bench carries 50 fF of wiring on IBIAS, so the energy rows pay for its swing, and the energy bench prints the release's cost inside each shaper's share. The attempts at 2 pJ are recorded in doc/notes/stretch-energy.md.
+     - ``energy_pos``, ``energy_neg`` and the stretch rows ``energy_pos_low``, ``energy_neg_low`` (energy bench at tt)
