@@ -21,77 +21,92 @@ The figures below come from the run `signoff run signoff/ustpulse.toml` of this 
 | Row | Limit | Worst | Unit | Where | Range | Status |
 |---|---|---|---|---|---|---|
 | Link, 32-bit pattern (tx_pattern) | at least 32 | 32 | bits | tt | 32 to 32 | met |
-| Width, positive (width_pos) | 150 to 600 | 196.2 | ps | ff_hot | 196.2 to 215.6 | met |
-| Width, negative (width_neg) | 150 to 600 | 187.0 | ps | sf_low | 187.0 to 219.7 | met |
-| Peak, positive (peak_pos) | at least 75 | 90.9 | mV | ss_cold | 90.9 to 221.1 | met |
-| Peak, negative (peak_neg) | at least 75 | 99.4 | mV | ss_cold | 99.4 to 223.8 | met |
-| Gaussian fit, positive (fit_pos) | at least 0.85 | 0.979 | | sf_low | 0.979 to 0.987 | met |
-| Gaussian fit, negative (fit_neg) | at least 0.85 | 0.987 | | ff_hot | 0.987 to 0.990 | met |
-| Balance (peak_balance) | at most 20 | 9.3 | % | ss_cold | 0.2 to 9.3 | met |
-| Balance, 20 mismatch samples at tt | at most 20 | 4.8 | % | tt sample 8 | 0.5 to 4.8 | met |
-| Energy, positive pulse (energy_pos) | at most 4 | 3.03 | pJ | tt | | met |
-| Energy, negative pulse (energy_neg) | at most 4 | 2.71 | pJ | tt | | met |
-| Average power at 1 Mpulse/s (average_power) | at most 5 | 3.27 | uW | tt | | met |
-| Idle current (idle_current) | at most 500 | 320 | nA | ff_hot | 161 to 320 | met |
-| Idle current after a burst | at most 500 | 321 | nA | ff_hot | 161 to 321 | met |
-| Balance, OUT 0.15 V above mid-rail | at most 20 | 16.6 | % | ss_cold | 7.2 to 16.6 | met |
-| Balance, OUT 0.15 V below mid-rail | at most 20 | 6.8 | % | fs_low | 0.7 to 6.8 | met |
-| Peaks with OUT 0.15 V off mid-rail | at least 75 | 87.1 | mV | ss_cold, above | | met |
-| Widths, 20 mismatch samples at tt | 150 to 600 | 189.5 | ps | tt sample 11, positive | 189.5 to 238.7 | met |
-| Peaks, 20 mismatch samples at tt | at least 75 | 152.7 | mV | tt sample 5, positive | 152.7 to 163.1 | met |
-| Settled offset (project row) | at most 75 | 30.1 | mV | sf_low | 1.3 to 30.1 | met |
-| Settled offset, 20 mismatch samples at tt (project row) | at most 75 | 70.2 | mV | tt sample 20 | 2.4 to 70.2 | met |
+| Width, positive (width_pos) | 150 to 600 | 177.7 | ps | ff_hot | 177.7 to 204.0 | met |
+| Width, negative (width_neg) | 150 to 600 | 183.5 | ps | sf_low | 183.5 to 200.6 | met |
+| Peak, positive (peak_pos) | at least 75 | 88.8 | mV | ss_cold | 88.8 to 216.4 | met |
+| Peak, negative (peak_neg) | at least 75 | 92.0 | mV | ss_cold | 92.0 to 212.3 | met |
+| Gaussian fit, positive (fit_pos) | at least 0.85 | 0.978 | | sf_low | 0.978 to 0.986 | met |
+| Gaussian fit, negative (fit_neg) | at least 0.85 | 0.987 | | sf_low | 0.987 to 0.989 | met |
+| Balance (peak_balance) | at most 20 | 4.4 | % | fs_low | 0.7 to 4.4 | met |
+| Balance, 20 mismatch samples at tt | at most 20 | 4.1 | % | tt sample 15 | 0.0 to 4.1 | met |
+| Energy, positive pulse (energy_pos) | at most 4 | 3.14 | pJ | tt | | met |
+| Energy, negative pulse (energy_neg) | at most 4 | 2.94 | pJ | tt | | met |
+| Average power at 1 Mpulse/s (average_power) | at most 5 | 3.45 | uW | tt | | met |
+| Idle current (idle_current) | at most 500 | 324 | nA | ff_hot | 161 to 324 | met |
+| Idle current after a burst | at most 500 | 325 | nA | ff_hot | 162 to 325 | met |
+| Balance, OUT 0.15 V above mid-rail | at most 20 | 10.1 | % | ss_cold | 2.2 to 10.1 | met |
+| Balance, OUT 0.15 V below mid-rail | at most 20 | 11.3 | % | fs_low | 2.7 to 11.3 | met |
+| Peaks with OUT 0.15 V off mid-rail | at least 75 | 85.0 | mV | ss_cold, above | | met |
+| Widths, 20 mismatch samples at tt | 150 to 600 | 160.0 | ps | tt sample 11, positive | 160.0 to 230.3 | met |
+| Peaks, 20 mismatch samples at tt | at least 75 | 143.4 | mV | tt sample 15, negative | 143.4 to 154.5 | met |
+| Tail charge after the positive pulse (project row) | at most 0.02 | 0.010 | pC | ss_cold | 0.000 to 0.010 | met |
+| Tail charge after the negative pulse (project row) | at most 0.02 | 0.005 | pC | ss_cold | 0.000 to 0.005 | met |
+| Settled offset (project row) | at most 75 | 49.8 | mV | ff_hot | 8.9 to 49.8 | met |
+| Settled offset, 20 mismatch samples at tt (project row) | at most 75 | 56.2 | mV | tt sample 13 | 2.5 to 56.2 | met |
+| Settled offset, 20 mismatch samples at sf_low (project row) | at most 75 | 73.7 | mV | sf_low sample 17 | 2.7 to 73.7 | met |
+| Settled offset, 20 mismatch samples at fs_low (project row) | at most 75 | 62.5 | mV | fs_low sample 17 | 3.0 to 62.5 | met |
+| Balance, 20 mismatch samples at sf_low and fs_low (project rows) | at most 20 | 9.0 | % | fs_low sample 17 | 0.1 to 9.0 | met |
 | Energy split against the macro (project row) | at most 2 | 0.00 | % | tt | | met |
-| Model against transistors, width (model_width) | at most 10 | 0.85 | % | ss_cold | 0.53 to 0.85 | met |
-| Model against transistors, peak (model_peak) | at most 15 | 0.22 | % | sf_low | 0.09 to 0.22 | met |
-| Stretch: -10 dB bandwidth of the model's pulse train (model_bandwidth) | at least 1.5 | 2.51 | GHz | ss_cold | 2.51 to 2.71 | met (stretch) |
+| Model against transistors, width (model_width) | at most 10 | 0.80 | % | ss_cold | 0.43 to 0.80 | met |
+| Model against transistors, peak (model_peak) | at most 15 | 1.06 | % | sf_low | 0.10 to 1.06 | met |
+| Stretch: -10 dB bandwidth of the model's pulse train (model_bandwidth) | at least 1.5 | 2.63 | GHz | ss_cold | 2.63 to 2.85 | met (stretch) |
 | Logic bench failures (logic_bench) | at most 0 | 0 | | once | | met |
 | Unknown outputs after reset (logic_reset) | at most 0 | 0 | | once | | met |
 | Routing violations in the stock flow (flow_violations) | at most 0 | 0 | | once | | met |
 | Worst slack, slow corner, 5% derate (flow_slack_slow) | at least 0 | 0.981 | ns | ss_n40C_1v60 | | met |
 | Worst slack, fast corner, 5% derate (flow_slack_fast) | at least 0 | 0.304 | ns | ff_n40C_1v95 | | met |
-| Widths at codes 0, 2 and 3 (project rows) | 150 to 600 | 163.9 | ps | sf_low, code 0, negative | 163.9 to 454.1 | met |
-| Peaks at codes 0, 2 and 3 (project rows) | at least 75 | 87.2 | mV | ss_cold, code 0, positive | 87.2 to 224.7 | met |
-| Stretch: positive pulse energy | at most 2 | 3.03 | pJ | tt | | missed (stretch) |
-| Stretch: negative pulse energy | at most 2 | 2.71 | pJ | tt | | missed (stretch) |
+| Widths at codes 0, 2 and 3 (project rows) | 150 to 600 | 153.1 | ps | ff_hot, code 0, positive | 153.1 to 451.4 | met |
+| Peaks at codes 0, 2 and 3 (project rows) | at least 75 | 83.2 | mV | ss_cold, code 0, negative | 83.2 to 217.3 | met |
+| Stretch: positive pulse energy | at most 2 | 3.14 | pJ | tt | | missed (stretch) |
+| Stretch: negative pulse energy | at most 2 | 2.94 | pJ | tt | | missed (stretch) |
+| Stretch: settled offset, mean plus and minus three sigma over 20 samples (project row) | -75 to 75 | 101.8 | mV | sf_low | -95.2 to 101.8 | missed (stretch) |
 
-Only the two stretch rows on energy are missed. They stand in `signoff/pending`. The timing control draws 5.84 pJ per symbol at 100 MHz with back-to-back symbols (the flow's power report at the typical corner, doc/timing_control.md), which is reported apart from the macro's energy and is not part of the energy rows. The six kit buffers that drive the macro's logic pins take 0.12 to 0.13 pJ per symbol (energy bench at tt). The full table of every corner and sample is written by each run to `build/signoff/ustpulse/spec/table.md`, and the figures to `values.csv` beside it.
+The three stretch rows are missed and stand in `signoff/pending` with their attempts. The four planted faults of this configuration are caught: the release left unconnected by the positive tail row (0.083 to 0.133 pC), both gate straps of the shaper plan left off by model_width (12.5 to 28.1%), the uninverted PLS_NB by the idle bench's OUT start, and the early HOLD by the logic bench. The timing control draws 5.84 pJ per symbol at 100 MHz with back-to-back symbols (the flow's power report at the typical corner, doc/timing_control.md), which is reported apart from the macro's energy and is not part of the energy rows. The six kit buffers that drive the macro's logic pins take 0.12 to 0.13 pJ per symbol (energy bench at tt). The full table of every corner and sample is written by each run to `build/signoff/ustpulse/spec/table.md`, and the figures to `values.csv` beside it.
 
-Each drawn leaf also has its own configuration, with zero DRC errors, an LVS match and one row on the leaf alone (`signoff run signoff/LEAF.toml`, leaves extracted, worst corner ss_cold for every row):
+Each drawn leaf also has its own configuration, with zero DRC errors, an LVS match and its own rows on the leaf alone (`signoff run signoff/LEAF.toml`, leaves extracted, worst corner ss_cold for every row). tx_output, tx_shaper_p and tx_shaper_n end with SIGNOFF PASS. tx_pulse_former ends with SIGNOFF OPEN, because its PLS_NB misses the project row that asks for 5% to spare inside its 180 to 450 ps row (doc/notes/former-width-margin.md).
 
 | Leaf | Row | Limit | Worst |
 |---|---|---|---|
-| tx_pulse_former | PLS_P and PLS_NB width at code 1, loaded with both shapers | 180 to 450 ps | 417 ps (PLS_P), 447 ps (PLS_NB) |
-| tx_shaper_p | peak positive output current into the antenna network, driven by the extracted former, loaded by tx_output | at least 1.7 mA | 2.06 mA |
-| tx_shaper_n | peak negative output current, the same way | at least 1.7 mA | 2.30 mA |
-| tx_output | peak output current of both polarities, GP and GN driven by the shapers | at least 1.7 mA | 1.96 mA (positive) |
+| tx_pulse_former | PLS_P and PLS_NB width at code 1, loaded with both shapers | 180 to 450 ps | 413 ps (PLS_P), 445 ps (PLS_NB) |
+| tx_pulse_former | the same with 5% to spare (project rows) | 189 to 427.5 ps | 445 ps (PLS_NB), missed |
+| tx_shaper_p | peak positive output current into the antenna network, driven by the extracted former, loaded by tx_output | at least 1.7 mA | 2.03 mA |
+| tx_shaper_n | peak negative output current, the same way | at least 1.7 mA | 2.19 mA |
+| tx_output | peak output current of both polarities, GP and GN driven by the shapers | at least 1.7 mA | 1.95 mA (positive) |
 
 ### Energy by block
 
-The energy bench carries a second copy of the macro wired leaf by leaf, with one supply sense per leaf (energy run at tt, leaves extracted). The output stage's share is given less VDD dQ/2 for the charge that the pulse leaves in the coupling capacitor, so the column sums to the pulse energy.
+The energy bench carries a second copy of the macro wired leaf by leaf, with one supply sense per leaf (energy run at tt, leaves extracted). The output stage's share is given less VDD dQ/2 for the charge that the pulse leaves in the coupling capacitor, so the column sums to the pulse energy. Each shaper's share holds its release, which now recharges the gate node that the mirror diode used to recharge.
 
 | Block | Positive pulse (pJ) | Negative pulse (pJ) |
 |---|---|---|
-| tx_pulse_former | 0.70 | 0.84 |
-| IBIAS (gated bias) | 0.38 | 0.38 |
-| tx_shaper_p | 0.34 | 0.04 |
-| tx_shaper_n | 0.03 | 0.53 |
-| tx_output, less VDD dQ/2 | 1.58 | 0.92 |
-| Total | 3.03 | 2.71 |
+| tx_pulse_former | 0.91 | 1.12 |
+| IBIAS (gated bias and its 50 fF of wiring) | 0.41 | 0.41 |
+| tx_shaper_p | 0.54 | 0.04 |
+| tx_shaper_n | 0.03 | 0.62 |
+| tx_output, less VDD dQ/2 | 1.26 | 0.76 |
+| Total | 3.14 | 2.94 |
 
 ### Settled offset and pulse rate
 
-With alternating data, each pulse pair leaves a small net charge in the coupling capacitor (`pair_charge_pc`, -0.002 to +0.029 pC over the corners), and OUT settles where the divider returns it. At 1 Mpulse/s the settled offset stays within 75 mV at every corner, with the worst figure of 30.1 mV at sf_low. The offset scales with the pulse rate, so the highest sustained rate at which it stays within 75 mV is 2.49 Mpulse/s, set by sf_low (`highest_rate_mpps`, pulse run, leaves extracted). Under device mismatch the worst of the 20 samples at tt (70.2 mV at 1 Mpulse/s) lowers this to 1.07 Mpulse/s.
+With alternating data, each pulse pair leaves a small net charge in the coupling capacitor (`pair_charge_pc`, -0.063 to +0.012 pC over the corners), and OUT settles where the divider returns it. At 1 Mpulse/s the settled offset stays within 75 mV at every corner, with the worst figure of 49.8 mV at ff_hot. The offset scales with the pulse rate, so the highest sustained rate at which it stays within 75 mV is 1.51 Mpulse/s, set by ff_hot (`highest_rate_mpps`, pulse run, leaves extracted).
 
-The crossings of supply, temperature and passives that the corners leave out are run by `make crossings` and recorded in doc/crossings.md. Every row is met there.
+Under device mismatch the pair charge spreads as below (20 samples at each corner, pulse run of the sign-off, leaves extracted). The last column is the highest rate at which the mean plus three standard deviations still settles within 75 mV, through the divider's 2.04 Mohm.
+
+| Corner | Mean (fC) | Standard deviation (fC) | Worst sample (mV at 1 Mpulse/s) | Highest rate for mean plus 3 sigma (Mpulse/s) |
+|---|---|---|---|---|
+| tt | -13.7 | 26.5 | 56.2 | 0.79 |
+| sf_low | +12.9 | 29.0 | 73.7 | 0.74 |
+| fs_low | +17.4 | 25.1 | 62.5 | 0.79 |
+
+The crossings of supply, temperature and passives that the corners leave out, with each leaf's own bench, are run by `make crossings` and recorded in doc/crossings.md, misses included.
 
 ## Blocks
 
 | Block | File | Function |
 |---|---|---|
-| tx_pulse_former | spice/tx_pulse_former.spice | input buffers, gated bias, current-starved inverted delay line with width code, buffered line_b, one NOR3 per polarity, switch drivers |
-| tx_shaper_p | spice/tx_shaper_p.spice | switch, res_high_po and MIM capacitor into GP, clamp of GP while HOLD is high |
-| tx_shaper_n | spice/tx_shaper_n.spice | the complementary shaper into GN, clamp of GN |
+| tx_pulse_former | spice/tx_pulse_former.spice | input buffers, gated bias, current-starved inverted delay line with width code, buffered line_b, one NOR3 per polarity, switch drivers; the NOR3 gates and first driver stages are twice the size that speed needs, for the matching of the two polarities' widths |
+| tx_shaper_p | spice/tx_shaper_p.spice | switch, res_high_po and MIM capacitor into GP, a self-timed release that pulls GP to VDD about 0.5 to 1 ns after PLS_P falls, clamp of GP while HOLD is high |
+| tx_shaper_n | spice/tx_shaper_n.spice | the complementary shaper into GN, its release of GN to VSS after PLS_NB rises, clamp of GN |
 | tx_output | spice/tx_output.spice | the GP and GN diodes and the common-source PMOS and NMOS with drains tied at OUT (mirror ratios 3 and 5) |
 | tx_midrail | spice/tx_midrail.spice | res_xhigh_po divider of 8 Mohm that holds OUT at VDD/2 |
 | ustpulse_tx | spice/ustpulse_tx.spice | top level of the macro, with the estimated wire loads between the leaves |
@@ -111,10 +126,10 @@ The scripts in `layout/` draw the four leaves with gdstk into build/gds (`make l
 
 | Leaf | Size (um) | Drawn |
 |---|---|---|
-| tx_output | 38.4 x 9.5 | each mirror as one array of 6 um fingers, the diode fingers spread among the output fingers, dummies at both ends, tap ring around each half |
-| tx_shaper_p | 31.6 x 18.5 | switch, res_high_po w 2.4 l 1.2, MIM 18 x 18 um, clamp and HOLD inverters |
-| tx_shaper_n | 29.5 x 12.6 | switch, res_high_po w 7.9 l 4.7, MIM 12 x 12 um, clamp and HOLD inverters |
-| tx_pulse_former | 62.7 x 18.1 | one row of NMOS and one of PMOS, met2 channels between them |
+| tx_output | 46.3 x 9.5 | each mirror as one array of equal fingers (6 um PMOS, 3 um NMOS), the diode pairs spread among the output pairs with their centroid at the array's centre, dummies at both ends, tap ring around each half |
+| tx_shaper_p | 45.6 x 18.5 | switch, res_high_po w 2.4 l 1.2, MIM 18 x 18 um, release delay and the two release devices, clamp and HOLD inverters |
+| tx_shaper_n | 50.9 x 12.6 | switch, res_high_po w 7 l 4.7, MIM 12 x 12 um, release delay and the two release devices, clamp and HOLD inverters |
+| tx_pulse_former | 67.9 x 18.1 | one row of NMOS and one of PMOS, met2 channels between them |
 
 Every port is labelled on metal in the top cell, and each leaf has one VSS. `make plots` draws the pictures in doc/plots from the built GDS, and the datasheet's plots from the files of a run of the pulse and energy benches in build/signoff/ustpulse.
 
@@ -133,14 +148,14 @@ make test     # the tests: pytest on the measurement code, then signoff run on e
 
 `make link` prints `bits_correct`. `.ci/run` installs the packages that the project uses and runs `make test`, then prints `signoff/pending` and its wall time.
 
-The sign-off configurations are signoff/ustpulse.toml (every row of the specification, on the macro) and one configuration of kind analog for each drawn leaf (signoff/tx_output.toml, tx_shaper_p.toml, tx_shaper_n.toml, tx_pulse_former.toml), which runs DRC, LVS, extraction and the leaf's own row. `make crossings` runs the crossings outside CI.
+The sign-off configurations are signoff/ustpulse.toml (every row of the specification, on the macro) and one configuration of kind analog for each drawn leaf (signoff/tx_output.toml, tx_shaper_p.toml, tx_shaper_n.toml, tx_pulse_former.toml), which runs DRC, LVS, extraction and the leaf's own rows. `make crossings` runs the crossings outside CI, and `make variance` splits the pair charge's spread over 20 mismatch samples at tt by device group (tools/variance_split.py, recorded in doc/notes/pair-charge-variance-split.md).
 
 ## Benches
 
 | Bench | Deck | What it runs |
 |---|---|---|
 | link | benches/link.sp | ustpulse_ctrl in Icarus through d_cosim sends the pattern B5C31E6A (hex, MSB first) at 20 Msymbol/s; measure/link.py recovers the bits |
-| pulse | benches/pulse.sp | one positive and one negative symbol, with the replica divider for the settled offset; 20 mismatch samples at tt for width, peak, balance and settled offset; width and peak at codes 0, 2 and 3 |
+| pulse | benches/pulse.sp | one positive and one negative symbol, with the replica divider for the settled offset and the tail charge after each pulse; 20 mismatch samples at tt for width, peak, balance and settled offset, and at sf_low and fs_low for balance and settled offset; width and peak at codes 0, 2 and 3 |
 | pulse_offset_up, pulse_offset_down | benches/pulse_offset_*.sp | the pulse bench with OUT started 0.15 V above or below mid-rail |
 | energy | benches/energy.sp | the same two symbols into an instance of ustpulse_tx, then the clock stopped, next to a second copy wired leaf by leaf (benches/energy_split.inc); the macro's input buffers on their own supply (buffer_energy_pos_pj, buffer_energy_neg_pj) |
 | idle | benches/idle.sp | the clock stopped from the start |
@@ -152,11 +167,11 @@ The sign-off configurations are signoff/ustpulse.toml (every row of the specific
 | logic | benches/logic.sh (command) | ustpulse_ctrl into the model in Icarus, self-checking, with the reset test (doc/timing_control.md) |
 | flow | flow/flow.sh (command) | the stock OpenROAD flow on ustpulse_ctrl for sky130hd at 100 MHz, slow and fast corners with a 5% derate, and the control's energy per symbol |
 
-Logic signals reach the macro through sky130_fd_sc_hd__buf_2 cells on a supply of their own. The width code is the deck parameter `code` (1 unless a row's `at` sets it). IBIAS comes from a 10 uA reference through a kit PMOS mirror. The antenna network is a 1 nF coupling capacitor, 50 ohm, and a 100 nH shunt with 21 ohm in series.
+Logic signals reach the macro through sky130_fd_sc_hd__buf_2 cells on a supply of their own. The width code is the deck parameter `code` (1 unless a row's `at` sets it). IBIAS comes from a 10 uA reference through a kit PMOS mirror and 50 fF of wiring (a route of about 250 um), which sits at VDD between symbols and swings down to the bias diode's level at each symbol. The antenna network is a 1 nF coupling capacitor, 50 ohm, and a 100 nH shunt with 21 ohm in series.
 
 A bit counts as correct only when the largest excursion in its slot has the expected sign and at least 37.5 mV, and no other excursion in the slot exceeds a third of it. The energy of a pulse is the charge that enters the VDD and IBIAS pins over its 50 ns slot, times VDD, less the idle draw over the slot, and less VDD dQ/2 for the signed charge dQ that the pulse moved into the coupling capacitor, which the divider returns later. The energy rows come from the pins of the ustpulse_tx instance. The second copy in the energy bench has its own buffers, reference mirror and antenna network, and one supply sense per leaf, and gives the energy by block. Its body must be kept equal to ustpulse_tx when the leaves change, and `split_difference_pct` (the larger over the two pulses of the difference between the two copies' pulse energies, over the macro's) shows when the two have drifted apart.
 
-The settled offset is the level that OUT drifts to when the two polarities move unequal charge. The charge of each pulse is the coupling capacitance times the change of v(out) - v(ant) from just before its pulse window to the end of its slot. The pair's sum (`pair_charge_pc`), times 0.5 MHz (one pair per 2 us at 1 Mpulse/s), times the divider's Thevenin resistance gives `settled_offset_mv`. The Thevenin resistance is a quarter of the replica divider's VDD over its current, with the temperature term below applied, and the output stage's own feedback is left out. For example, 0.2 pC a pair through 2 Mohm settles at 200 mV. The offset scales with the pulse rate, so `highest_rate_mpps` is 1 Mpulse/s times 75 mV over the settled offset.
+The settled offset is the level that OUT drifts to when the two polarities move unequal charge. The charge of each pulse is the coupling capacitance times the change of v(out) - v(ant) from just before its pulse window to the end of its slot. The pair's sum (`pair_charge_pc`), times 0.5 MHz (one pair per 2 us at 1 Mpulse/s), times the divider's Thevenin resistance gives `settled_offset_mv`. The Thevenin resistance is a quarter of the replica divider's VDD over its current, with the temperature term below applied, and the output stage's own feedback is left out. For example, 0.2 pC a pair through 2 Mohm settles at 200 mV. The offset scales with the pulse rate, so `highest_rate_mpps` is 1 Mpulse/s times 75 mV over the settled offset. `settled_offset_signed_mv` is the same offset with its sign, positive above mid-rail. The tail charge (`tail_charge_pos_pc`, `tail_charge_neg_pc`) is the magnitude of the charge through the coupling capacitor from 2 ns after the pulse's peak to the HOLD edge, which shows whether the pulse's charge ends with the pulse.
 
 Idle current is the VDD pin current plus the IBIAS pin current, averaged over a transient with the clock stopped, plus the temperature term of the divider that ngspice leaves out of res_xhigh_po (printed as `divider_term_na`). Every measurement script fails when OUT does not start within 5% of VDD/2 (or of its intended offset).
 
