@@ -18,8 +18,8 @@ The circuit follows the Gaussian pulse generator of "Data Modulation Technique a
 | Block | Function |
 |---|---|
 | tx_pulse_former | input buffers, gated bias, starved inverted delay line with the width code, buffered line_b, one NOR3 per polarity, switch drivers |
-| tx_shaper_p | NMOS switch, res_high_po and MIM capacitor into GP, clamp of GP to VDD while HOLD is high |
-| tx_shaper_n | PMOS switch, res_high_po and MIM capacitor into GN, clamp of GN to VSS while HOLD is high |
+| tx_shaper_p | NMOS switch, res_high_po and MIM capacitor into GP, a self-timed release of GP to VDD after the pulse, clamp of GP to VDD while HOLD is high |
+| tx_shaper_n | PMOS switch, res_high_po and MIM capacitor into GN, a self-timed release of GN to VSS after the pulse, clamp of GN to VSS while HOLD is high |
 | tx_output | the GP and GN diodes and the common-source PMOS and NMOS that mirror them into OUT |
 | tx_midrail | res_xhigh_po divider, 8 Mohm end to end, which holds OUT at VDD/2 |
 
@@ -29,7 +29,7 @@ The circuit follows the Gaussian pulse generator of "Data Modulation Technique a
 |---|---|---|
 | VDD | supply | 1.8 V rail of the macro |
 | VSS | supply | ground |
-| IBIAS | input, current | 10 uA sourced into the pin from the chip's PMOS reference mirror; the macro sinks it only while BIAS_EN is high |
+| IBIAS | input, current | 10 uA sourced into the pin from the chip's PMOS reference mirror, over up to 50 fF of wiring; the macro sinks it only while BIAS_EN is high and pulls the pin to VDD otherwise |
 | BIAS_EN | input | high enables the delay-line bias |
 | FIRE | input | the pulse is formed at its falling edge |
 | POL | input | high selects a positive pulse; must be stable from the rising edge of FIRE until HOLD rises |
@@ -47,7 +47,9 @@ The logic inputs are full-swing CMOS levels. Each enters the macro through one o
 | Temperature | 0 | 27 | 70 | C |
 | IBIAS while BIAS_EN is high | | 10 | | uA |
 | Symbol length | 50 | | | ns |
-| Pulse rate for a settled offset within 75 mV (balanced data, code 1, over the 20 mismatch samples) | | | 1.07 | Mpulse/s |
+| Pulse rate for a settled offset within 75 mV (balanced data, code 1, every one of the 20 mismatch samples at tt, sf_low and fs_low) | | | 1.02 | Mpulse/s |
+| Pulse rate for a settled offset within 75 mV at the pair charge's mean plus three standard deviations | | | 0.74 | Mpulse/s |
+| Wiring on IBIAS | | 50 | | fF |
 | Coupling capacitor | | 1 | | nF |
 | Antenna | | 50 | | ohm |
 | Shunt inductor (21 ohm in series, Q 30 at 1 GHz) | | 100 | | nH |
@@ -60,57 +62,58 @@ Every figure in this table comes from the sign-off run of this revision, `signof
 
 | Row | Limit | tt | ss_cold | sf_low | fs_low | ff_hot | Unit |
 |---|---|---|---|---|---|---|---|
-| Main-lobe width, positive (width_pos) | 150 to 600 | 203.8 | 215.6 | 197.1 | 199.8 | 196.2 | ps |
-| Main-lobe width, negative (width_neg) | 150 to 600 | 216.9 | 206.5 | 187.0 | 219.5 | 219.6 | ps |
-| Peak into 50 ohm, positive (peak_pos) | at least 75 | 155.3 | 90.9 | 93.2 | 122.8 | 221.1 | mV |
-| Peak into 50 ohm, negative (peak_neg) | at least 75 | 159.8 | 99.4 | 100.6 | 123.1 | 223.8 | mV |
-| Gaussian fit, positive (fit_pos) | at least 0.85 | 0.985 | 0.983 | 0.979 | 0.986 | 0.987 | |
-| Gaussian fit, negative (fit_neg) | at least 0.85 | 0.989 | 0.990 | 0.989 | 0.989 | 0.987 | |
-| Balance (peak_balance) | at most 20 | 2.9 | 9.3 | 8.0 | 0.2 | 1.2 | % |
-| Balance, OUT 0.15 V above mid-rail | at most 20 | 9.5 | 16.6 | 15.7 | 7.2 | 7.8 | % |
-| Balance, OUT 0.15 V below mid-rail | at most 20 | 3.5 | 2.5 | 0.7 | 6.8 | 5.4 | % |
-| Least peak, OUT 0.15 V above or below mid-rail | at least 75 | 148.8 | 87.1 | 88.9 | 117.4 | 211.8 | mV |
-| Settled offset at 1 Mpulse/s (project row) | at most 75 | 7.5 | 19.7 | 30.1 | 26.1 | 1.3 | mV |
-| Idle current, clock stopped (idle_current) | at most 500 | 220.7 | 161.0 | 198.6 | 198.8 | 320.1 | nA |
-| Idle current after a burst | at most 500 | 220.8 | 161.4 | 198.9 | 199.0 | 321.1 | nA |
+| Main-lobe width, positive (width_pos) | 150 to 600 | 187.1 | 204.0 | 190.2 | 183.0 | 177.7 | ps |
+| Main-lobe width, negative (width_neg) | 150 to 600 | 199.6 | 194.8 | 183.5 | 199.8 | 200.6 | ps |
+| Peak into 50 ohm, positive (peak_pos) | at least 75 | 151.5 | 88.8 | 91.3 | 119.2 | 216.4 | mV |
+| Peak into 50 ohm, negative (peak_neg) | at least 75 | 150.5 | 92.0 | 93.1 | 114.2 | 212.3 | mV |
+| Gaussian fit, positive (fit_pos) | at least 0.85 | 0.985 | 0.982 | 0.978 | 0.984 | 0.986 | |
+| Gaussian fit, negative (fit_neg) | at least 0.85 | 0.989 | 0.989 | 0.987 | 0.988 | 0.988 | |
+| Balance (peak_balance) | at most 20 | 0.7 | 3.6 | 1.9 | 4.4 | 1.9 | % |
+| Balance, OUT 0.15 V above mid-rail | at most 20 | 5.4 | 10.1 | 8.8 | 2.2 | 4.2 | % |
+| Balance, OUT 0.15 V below mid-rail | at most 20 | 6.8 | 2.7 | 4.7 | 11.3 | 8.3 | % |
+| Least peak, OUT 0.15 V above or below mid-rail | at least 75 | 145.3 | 85.0 | 87.1 | 111.5 | 207.2 | mV |
+| Tail charge after the pulse, positive / negative (project rows) | at most 0.02 | 0.000 / 0.001 | 0.010 / 0.005 | 0.006 / 0.000 | 0.002 / 0.001 | 0.001 / 0.002 | pC |
+| Settled offset at 1 Mpulse/s (project row) | at most 75 | 21.1 | 11.0 | 8.9 | 11.7 | 49.8 | mV |
+| Idle current, clock stopped (idle_current) | at most 500 | 220.8 | 161.1 | 198.7 | 198.9 | 323.5 | nA |
+| Idle current after a burst | at most 500 | 221.4 | 161.9 | 199.5 | 199.6 | 325.0 | nA |
 | Link, 32-bit pattern at 20 Msymbol/s (tx_pattern) | at least 32 | 32 | 32 | 32 | 32 | 32 | bits |
-| Energy, positive pulse (energy_pos) | at most 4 | 3.03 | | | | | pJ |
-| Energy, negative pulse (energy_neg) | at most 4 | 2.71 | | | | | pJ |
-| Average power at 1 Mpulse/s (average_power) | at most 5 | 3.27 | | | | | uW |
-| Stretch: energy per pulse | at most 2 | 3.03 | | | | | pJ, missed |
-| Model against transistors, width (model_width) | at most 10 | 0.53 | 0.85 | 0.76 | 0.66 | 0.54 | % |
-| Model against transistors, peak (model_peak) | at most 15 | 0.14 | 0.12 | 0.22 | 0.09 | 0.12 | % |
-| Stretch: -10 dB bandwidth of the model's pulse train | at least 1.5 | 2.63 | 2.51 | 2.71 | 2.57 | 2.69 | GHz |
+| Energy, positive pulse (energy_pos) | at most 4 | 3.14 | | | | | pJ |
+| Energy, negative pulse (energy_neg) | at most 4 | 2.94 | | | | | pJ |
+| Average power at 1 Mpulse/s (average_power) | at most 5 | 3.45 | | | | | uW |
+| Stretch: energy per pulse | at most 2 | 3.14 | | | | | pJ, missed |
+| Model against transistors, width (model_width) | at most 10 | 0.71 | 0.80 | 0.44 | 0.69 | 0.43 | % |
+| Model against transistors, peak (model_peak) | at most 15 | 0.10 | 0.11 | 1.06 | 0.11 | 0.28 | % |
+| Stretch: -10 dB bandwidth of the model's pulse train | at least 1.5 | 2.85 | 2.63 | 2.77 | 2.71 | 2.85 | GHz |
 
-The widths with OUT held 0.15 V off mid-rail stay within 2 ps of the mid-rail figures, and their fits within 0.002. The energy rows run at tt alone. Idle current is the VDD pin plus the IBIAS pin, plus the temperature term of the divider that ngspice leaves out of res_xhigh_po (1.1 nA at tt).
+The widths with OUT held 0.15 V off mid-rail stay within 2 ps of the mid-rail figures, and their fits within 0.002. The tail charge is the charge through the coupling capacitor from 2 ns after the pulse's peak to the HOLD edge. Each shaper's self-timed release keeps it within 0.011 pC, where the revision without the release left 0.138 pC (positive) and 0.097 pC (negative) at tt. The energy rows run at tt alone. Idle current is the VDD pin plus the IBIAS pin, plus the temperature term of the divider that ngspice leaves out of res_xhigh_po (1.1 nA at tt).
 
-Under device mismatch (20 fixed-seed samples at tt, the same run) every sample meets its row:
+Under device mismatch (20 fixed-seed samples, the same run) every sample meets its row:
 
 | Row | Limit | Range over the samples | Unit |
 |---|---|---|---|
-| Width, positive / negative | 150 to 600 | 189.4 to 228.4 / 198.3 to 238.7 | ps |
-| Peak, positive / negative | at least 75 | 152.7 to 156.7 / 154.3 to 163.1 | mV |
-| Balance | at most 20 | 0.5 to 4.8 | % |
-| Settled offset at 1 Mpulse/s (project row) | at most 75 | 2.4 to 70.2 | mV |
+| Width, positive / negative, tt | 150 to 600 | 160.0 to 212.0 / 176.3 to 230.3 | ps |
+| Peak, positive / negative, tt | at least 75 | 149.2 to 154.5 / 143.4 to 154.0 | mV |
+| Balance, tt / sf_low / fs_low | at most 20 | 0.0 to 4.1 / 0.1 to 8.1 / 2.0 to 9.0 | % |
+| Settled offset at 1 Mpulse/s, tt / sf_low / fs_low (project rows) | at most 75 | 2.5 to 56.2 / 2.7 to 73.7 / 3.0 to 62.5 | mV |
 
 ![Pulse at each corner](plots/pulse_corners.png)
 
 ## Width codes
 
-The code switches starve legs of the delay line's middle stage in and out. Fewer legs let line2 fall more slowly, which widens the digital pulse and with it the main lobe. The legs are unit fingers of 0.55/0.5 um on the starve node, mirrored from one 0.42/1 um diode.
+The code switches starve legs of the delay line's middle stage in and out. Fewer legs let line2 fall more slowly, which widens the digital pulse and with it the main lobe. The legs are unit fingers of 0.55/0.27 um on the starve node, mirrored from one 0.42/1 um diode.
 
 | Code | CODE1 | CODE0 | Leg fingers on | Width over the corners, positive (ps) | Width over the corners, negative (ps) | Least peak (mV) |
 |---|---|---|---|---|---|---|
-| 0 | low | low | 4 | 167.4 to 182.5 | 163.9 to 196.3 | 87.2 (ss_cold, positive) |
-| 1 | low | high | 3 | 196.2 to 215.6 | 187.0 to 219.6 | 90.9 (ss_cold, positive) |
-| 2 | high | low | 2 | 232.7 to 279.2 | 239.2 to 266.9 | 91.5 (ss_cold, positive) |
-| 3 | high | high | 1 | 346.2 to 454.1 | 368.3 to 441.5 | 88.9 (ss_cold, positive) |
+| 0 | low | low | 4 | 153.1 to 176.0 | 165.1 to 177.4 | 83.2 (ss_cold, negative) |
+| 1 | low | high | 3 | 177.7 to 204.0 | 183.5 to 200.6 | 88.8 (ss_cold, positive) |
+| 2 | high | low | 2 | 221.2 to 269.6 | 231.4 to 251.5 | 90.0 (ss_cold, positive) |
+| 3 | high | high | 1 | 350.2 to 451.4 | 373.4 to 435.4 | 87.6 (ss_cold, positive) |
 
-Codes 0, 2 and 3 are held by the project rows code_width_pos, code_width_neg, code_peak_pos and code_peak_neg at every corner (pulse bench, extracted leaves, the run above). The widest and narrowest figures are 454.1 ps (code 3, ss_cold, positive) and 163.9 ps (code 0, sf_low, negative), and the least peak is 87.2 mV.
+Codes 0, 2 and 3 are held by the project rows code_width_pos, code_width_neg, code_peak_pos and code_peak_neg at every corner (pulse bench, extracted leaves, the run above). The widest and narrowest figures are 451.4 ps (code 3, ss_cold, positive) and 153.1 ps (code 0, ff_hot, positive), and the least peak is 83.2 mV (code 0, ss_cold, negative).
 
 The width must grow with every code step at every corner and for both polarities. signoff judges each row at each code on its own and cannot compare one code with another, so `make plots` makes this check (tools/plots.py reads the rows from values.csv and fails when a step does not widen the pulse). On the run above it prints that both widths grow with every step at all five corners.
 
-The other pulse figures at codes 0, 2 and 3 are printed by the same run but held by no row. The fits stay at 0.970 or more. The balance reaches 13.0% at code 2 and 12.5% at code 3 (ss_cold), against 9.3% at code 1. The settled offset reaches 41.6 mV at code 0 (sf_low) and 56.6 mV at code 3 (ss_cold), because the wider lobes move more charge and the two polarities drift apart in it. The highest sustained rate at code 3 is therefore 1.32 Mpulse/s.
+The other pulse figures at codes 0, 2 and 3 are printed by the same run but held by no row. The fits stay at 0.970 or more. The balance reaches 9.4% at code 2 (ss_cold) and 10.9% at code 3 (sf_low), against 4.4% at code 1. The settled offset reaches 64.7 mV at code 2 and 91.3 mV at code 3 (both ff_hot), so at code 3 the highest sustained rate for balanced data is about 0.8 Mpulse/s at that corner.
 
 ![Width and peak against the width code](plots/width_code.png)
 
@@ -120,45 +123,47 @@ The energy bench carries a second copy of the macro wired leaf by leaf, with one
 
 | Block | Positive pulse (pJ) | Negative pulse (pJ) |
 |---|---|---|
-| tx_pulse_former | 0.70 | 0.84 |
-| IBIAS (gated bias, VDD times the charge into the pin) | 0.38 | 0.38 |
-| tx_shaper_p | 0.34 | 0.04 |
-| tx_shaper_n | 0.03 | 0.53 |
-| tx_output, less VDD dQ/2 | 1.58 | 0.92 |
+| tx_pulse_former | 0.91 | 1.12 |
+| IBIAS (gated bias and its 50 fF of wiring, VDD times the charge into the pin) | 0.41 | 0.41 |
+| tx_shaper_p | 0.54 | 0.04 |
+| tx_shaper_n | 0.03 | 0.62 |
+| tx_output, less VDD dQ/2 | 1.26 | 0.76 |
 | tx_midrail | 0.00 | 0.00 |
-| Total | 3.03 | 2.71 |
+| Total | 3.14 | 2.94 |
 
-The positive pulse moves +1.034 pC into the coupling capacitor and the negative one -1.027 pC, so the correction is 0.93 pJ on either side, subtracted from the positive pulse and added to the negative one.
+The positive pulse moves +0.818 pC into the coupling capacitor and the negative one -0.839 pC, so the correction is 0.74 and 0.75 pJ, subtracted from the positive pulse and added to the negative one. Each shaper's share holds its release, which recharges the gate node that the mirror diode used to recharge through the output stage, and the former's share holds its NOR3 gates and first driver stages at twice the size that speed needs, for matching.
 
 ![Energy by block](plots/energy_blocks.png)
 
-The stretch rows ask for 2 pJ per pulse. The former and the gated bias alone take 1.08 to 1.22 pJ, and three attempts on scratch copies (code 0, narrower shaper currents, and both) came no lower than 2.82 and 2.56 pJ, the last one at the cost of the balance at ss_cold. doc/notes/stretch-energy.md records them.
+The stretch rows ask for 2 pJ per pulse. The former and the gated bias alone take 1.32 to 1.53 pJ. Six attempts are recorded in doc/notes/stretch-energy.md. The lowest, 2.57 and 2.29 pJ with the former at 5 uA, narrowed the pulse until the width row at ff_hot and the peak row at sf_low were missed, so the stretch rows stay unmet.
 
 ## Coupling charge
 
-OUT is held at mid-rail only by the divider, whose Thevenin resistance works against the 1 nF coupling capacitor. Each pulse moves about 0.7 to 1.4 pC through the capacitor, depending on the corner, and the divider returns it over milliseconds. The figures below are calculated from the pulse run's printed charges (charge_pos_pc, charge_neg_pc) and Thevenin resistance (divider_thevenin_mohm). The milliseconds involved are beyond any transistor run, so none of them is simulated as such.
+OUT is held at mid-rail only by the divider, whose Thevenin resistance works against the 1 nF coupling capacitor. Each pulse moves about 0.55 to 1.13 pC through the capacitor, depending on the corner, and the divider returns it over milliseconds. The figures below are calculated from the pulse run's printed charges (charge_pos_pc, charge_neg_pc) and Thevenin resistance (divider_thevenin_mohm). The milliseconds involved are beyond any transistor run, so none of them is simulated as such.
 
 | Corner | Thevenin resistance (Mohm) | Time constant (ms) | OUT within 5% of VDD/2 after power-up (ms) | Pulse charge +/- (pC) | Pair charge (pC) | Settled offset at 1 Mpulse/s (mV) | Highest rate (Mpulse/s) | Running imbalance at 1 Mpulse/s (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.04 | 2.04 | 6.1 | 1.034 / -1.027 | +0.007 | 7.5 | 10.0 | 6.8 |
-| ss_cold | 2.52 | 2.52 | 7.5 | 0.691 / -0.675 | +0.016 | 19.7 | 3.81 | 7.6 |
-| sf_low | 2.04 | 2.04 | 6.1 | 0.682 / -0.652 | +0.029 | 30.1 | 2.49 | 8.8 |
-| fs_low | 2.04 | 2.04 | 6.1 | 0.861 / -0.836 | +0.026 | 26.1 | 2.87 | 7.2 |
-| ff_hot | 1.57 | 1.57 | 4.7 | 1.394 / -1.396 | -0.002 | 1.3 | 20 (one symbol per 50 ns) | 6.8 |
+| tt | 2.04 | 2.04 | 6.1 | 0.818 / -0.839 | -0.021 | 21.1 | 3.56 | 7.6 |
+| ss_cold | 2.52 | 2.52 | 7.5 | 0.570 / -0.561 | +0.009 | 11.0 | 6.80 | 9.8 |
+| sf_low | 2.04 | 2.04 | 6.1 | 0.554 / -0.545 | +0.009 | 8.9 | 8.46 | 12.6 |
+| fs_low | 2.04 | 2.04 | 6.1 | 0.680 / -0.668 | +0.011 | 11.7 | 6.39 | 10.1 |
+| ff_hot | 1.57 | 1.57 | 4.7 | 1.070 / -1.134 | -0.064 | 49.8 | 1.51 | 5.8 |
 
 Settling after power-up. At power-up the coupling capacitor is empty, so OUT starts near 0 V and rises to VDD/2 with the divider's time constant. It is within 5% of VDD/2 after three time constants, 7.5 ms at the worst corner (ss_cold). The macro should not send before then.
 
-Settled offset. With alternating data each pair of pulses leaves a small net charge, and OUT settles where the divider returns it: the pair charge times 0.5 MHz times the Thevenin resistance at 1 Mpulse/s. This is the project row settled_offset, held to 75 mV. The offset grows with the rate, so the highest sustained rate at which it stays within 75 mV is 2.49 Mpulse/s (sf_low, pulse run, highest_rate_mpps). Under mismatch the worst of the 20 samples at tt settles at 70.2 mV at 1 Mpulse/s, which lowers the highest rate for every die to 1.07 Mpulse/s. The output stage's own drain conductance pulls OUT back somewhat and is left out of these figures.
+Settled offset. With alternating data each pair of pulses leaves a small net charge, and OUT settles where the divider returns it: the pair charge times 0.5 MHz times the Thevenin resistance at 1 Mpulse/s. This is the project row settled_offset, held to 75 mV. The offset grows with the rate, so the highest sustained rate at which it stays within 75 mV is 1.51 Mpulse/s (ff_hot, pulse run, highest_rate_mpps). Under mismatch the worst of the 20 samples at each of tt, sf_low and fs_low settles at 73.7 mV at 1 Mpulse/s (sf_low), which lowers the highest rate for every sampled die to 1.02 Mpulse/s.
 
-Running imbalance. When the data carries more pulses of one polarity, the net charge moves OUT by the imbalance d = (n+ - n-)/(n+ + n-), averaged over about one time constant, times the pulse rate, the mean pulse charge and the Thevenin resistance. At 1 Mpulse/s that is 1.4 to 2.2 V per unit of d. The offset rows show that the peak and balance rows hold with OUT 0.15 V off mid-rail in either direction. Taking the settled offset of each corner out of those 0.15 V, the data may run 6.8% unbalanced at 1 Mpulse/s (68 more pulses of one polarity per 1000, tt and ff_hot), and proportionally more at lower rates. The random wander of OUT under random data must fit in the same margin. It is not simulated here.
+The pair charge over those samples has a mean of -13.7, +12.9 and +17.4 fC and a standard deviation of 26.5, 29.0 and 25.1 fC at tt, sf_low and fs_low. For the mean plus three standard deviations the highest rate falls to 0.79, 0.74 and 0.79 Mpulse/s. A system that must hold the offset on three-sigma dice should therefore keep the sustained rate of balanced data at or below 0.74 Mpulse/s. The stretch row settled_offset_3sigma asks for 1 Mpulse/s and is missed (101.8 mV at sf_low). The pulse former's two NOR3 gates and drivers carry most of the spread (doc/notes/pair-charge-variance-split.md). The output stage's own drain conductance pulls OUT back somewhat and is left out of these figures.
+
+Running imbalance. When the data carries more pulses of one polarity, the net charge moves OUT by the imbalance d = (n+ - n-)/(n+ + n-), averaged over about one time constant, times the pulse rate, the mean pulse charge and the Thevenin resistance. At 1 Mpulse/s that is 1.1 to 1.7 V per unit of d. The offset rows show that the peak and balance rows hold with OUT 0.15 V off mid-rail in either direction. Taking the settled offset of each corner out of those 0.15 V, the data may run 5.8% unbalanced at 1 Mpulse/s (58 more pulses of one polarity per 1000, ff_hot), and proportionally more at lower rates. The random wander of OUT under random data must fit in the same margin. It is not simulated here.
 
 ## Real-number model
 
 rtl/ustpulse_model.sv models ustpulse_tx for system and logic simulation in Icarus. On each falling FIRE with BIAS_EN high and HOLD low it puts one sampled Gaussian on ANT, of the width, peak and delay of the polarity that POL selects, and moves that polarity's charge into the 1 nF coupling capacitor, which the divider's Thevenin resistance discharges. OUT therefore wanders with the data as it does on the chip. The width code is not modelled, and the numbers are those of code 1. doc/model.md gives its equations and parameters.
 
-The model bench fits the model at each corner from one positive and one negative symbol of the extracted transistors, then runs the model and the transistors on the same eight symbols (bits 11000110, with same-polarity neighbours). The worst pulse of the eight differs from the transistors by 0.85% in width and 0.22% in peak, against 10% and 15% (sign-off run, model rows in the table above). The model's planted fault leaves both shaper clamps unstrapped, so each gate node starts its next pulse from where the last one left it. The single-pulse fit cannot see this, and the eight symbols miss by 11.6 to 27.2% in width at every corner, so the fault is caught.
+The model bench fits the model at each corner from one positive and one negative symbol of the extracted transistors, then runs the model and the transistors on the same eight symbols (bits 11000110, with same-polarity neighbours). The worst pulse of the eight differs from the transistors by 0.80% in width and 1.06% in peak, against 10% and 15% (sign-off run, model rows in the table above). The model's planted fault leaves the release and clamp straps of both gate nodes off in the shared shaper plan, so each gate node creeps back on its diode alone between symbols and starts its next pulse from where the last one left it. The single-pulse fit cannot see this, and the eight symbols miss by 12.5 to 28.1% in width at every corner, so the fault is caught.
 
-The spectrum of 1000 model pulses of random polarity falls by 10 dB at 2.51 GHz (ss_cold) to 2.71 GHz (sf_low), above the 1.5 GHz stretch row.
+The spectrum of 1000 model pulses of random polarity falls by 10 dB at 2.63 GHz (ss_cold) to 2.85 GHz (ff_hot), above the 1.5 GHz stretch row.
 
 ![Pulse-train spectrum of the model](plots/spectrum.png)
 
@@ -170,8 +175,8 @@ The stock OpenROAD flow places and routes it on sky130hd with the slow (ss, -40 
 
 | | Energy | Basis |
 |---|---|---|
-| Macro, positive pulse | 3.03 pJ | energy bench at tt, extracted leaves |
-| Macro, negative pulse | 2.71 pJ | energy bench at tt, extracted leaves |
+| Macro, positive pulse | 3.14 pJ | energy bench at tt, extracted leaves |
+| Macro, negative pulse | 2.94 pJ | energy bench at tt, extracted leaves |
 | Timing control, per symbol | 5.84 pJ | the flow's power report at the typical corner, 116.7 uW at 100 MHz for 50 ns |
 | Kit buffers on the logic pins, per symbol | 0.117 to 0.127 pJ | energy bench at tt, the six sky130_fd_sc_hd__buf_2 on a supply of their own (buffer_energy_pos_pj, buffer_energy_neg_pj) |
 
@@ -181,7 +186,7 @@ The control's figure assumes back-to-back symbols with random bits, the busiest 
 
 The macro has no feedback amplifier and no self-biased block, so no loop stability or start-up row applies. Every node of the pulse path is driven to a rail between symbols, and the only bias, the delay-line current from IBIAS, is switched on for 20 ns around each symbol. Every bench of the macro gates the bias the way the timing control does, so each of them shows the bias waking once per symbol.
 
-In the pulse bench the IBIAS line sits at VDD while BIAS_EN is low. When BIAS_EN rises the diode's footer closes and the line falls to its operating point (1.05 V at tt, 1.00 to 1.10 V over the corners). It is within 5 mV of that point 3.2 to 3.4 ns after the edge at every corner, for both symbols, so it has settled about 7 ns before FIRE falls. At the FIRE edge line2 switches onto the starve node, and the step couples onto the line by up to 77 mV at tt (91 mV at ff_hot) while the width is being set. Every simulated pulse includes this. When BIAS_EN falls the footer opens and the weak pull-up lifts the line to within 10 mV of VDD in 2.3 to 2.5 ns.
+In the pulse bench the IBIAS line, with its 50 fF of wiring, sits at VDD while BIAS_EN is low. When BIAS_EN rises the diode's footer closes and the line falls to its operating point (1.05 V at tt, 1.00 to 1.10 V over the corners). With the wiring it stays within 5 mV of its level at the FIRE edge from 7.4 to 7.9 ns after the BIAS_EN edge, at every corner and for both symbols, so the width is set on a line that has settled about 2 ns before FIRE falls. Every simulated pulse includes the wiring and this wake. When BIAS_EN falls the footer opens and the weak pull-up lifts the line and its wiring back to VDD within the symbol (to 0.1 V of VDD in 5.7 ns at tt), and that recharge is part of the energy rows.
 
 ![Gated bias waking for each symbol](plots/bias_waking.png)
 
@@ -195,14 +200,16 @@ The starting point is the Gaussian pulse generator and its complement in section
 |---|---|
 | One 1.8 V rail in place of +/-0.9 V. The output drains sit at VDD/2 on an 8 Mohm res_xhigh_po divider and reach the antenna through a 1 nF coupling capacitor, with a 100 nH shunt returning the antenna to ground. | The body-sensor chip has one rail. The divider must be at least 6 Mohm, and at 8 Mohm it draws about 225 nA at tt, most of the idle current. |
 | Each shaper's switch is off between symbols. tx_shaper_p has an NMOS switch on PLS_P, which is low at idle, and tx_shaper_n a PMOS switch on PLS_NB, which the former inverts so that it is high at idle. | The published shaper conducts from VDD through its diode load whenever its input is low, which would be the idle state here. A PMOS switch on the active-high pulse would draw 0.3 to 1.8 mA at idle. |
-| The diode-connected loads moved from the shapers into tx_output. Each mirror is one array of 6 um fingers with the diode's fingers spread among the output fingers and a dummy at each end. | Each leaf is drawn and compared on its own, so a diode in a shaper leaf could not be interleaved with the device that mirrors it. |
+| The diode-connected loads moved from the shapers into tx_output. Each mirror is one array of equal fingers (6 um PMOS, 3 um NMOS) with the diode's finger pairs spread among the output pairs, their centroid at the array's centre, and a dummy at each end. | Each leaf is drawn and compared on its own, so a diode in a shaper leaf could not be interleaved with the device that mirrors it. |
 | GP is clamped to VDD and GN to VSS by small devices (1/0.15 um) that HOLD drives between symbols. | A clamp driven by the pulse itself cuts the pulse's falling tail short. Held by the timing control, the clamps only keep the gates off against leakage, and they release them 10 ns before the pulse. |
-| The delay line is starved from a gated bias, on its width-setting edge only, with a two-bit width code. BIAS_EN opens a footer under the bias diode and a weak pull-up takes the line to VDD. | A continuous 10 uA bias would cost 18 uW. Gated, it costs 0.38 pJ per symbol. One starved edge needs only one NMOS bias line, and the open footer leaves IBIAS no path to VSS at idle. |
+| Each shaper releases its own gate node after its own pulse. A starved inverter and a restoring inverter delay the end of PLS_P (PLS_NB) by about 0.5 to 1 ns, a second starved inverter sets a short window, and two devices in series pull GP to VDD (GN to VSS) while both are on. | Without it only the diode recharged the gate, ever more slowly, so the output carried a tail until HOLD returned 8 ns later: 0.138 pC of the positive pulse and 0.097 pC of the negative one at tt, and the pair's net charge rested on subthreshold current and on the HOLD edge. With it the tail from 2 ns after the peak is at most 0.011 pC at every corner. The delay comes from the pulse itself, so it follows every width code, and the window ends the pull well before the next symbol. |
+| The delay line is starved from a gated bias, on its width-setting edge only, with a two-bit width code. BIAS_EN opens a footer under the bias diode and a weak pull-up takes the line to VDD. | A continuous 10 uA bias would cost 18 uW. Gated, it costs 0.41 pJ per symbol with 50 fF of wiring on the pin. One starved edge needs only one NMOS bias line, and the open footer leaves IBIAS no path to VSS at idle. |
 | One delay line serves both polarities, and one three-input NOR per polarity steers the pulse with POL. The published timing control coded two bits in the spacing of a positive and a negative pulse. | ustpulse sends one bi-phase pulse per bit, and one line keeps the two polarities' widths together. |
 | The PMOS mirror runs at ratio 3 with L 0.2 um (10 diode and 30 output fingers), and the NMOS mirror at ratio 5 with L 0.3 um (2 and 10 fingers). | Equal peaks did not carry equal charge. The PMOS diode recharges GP more slowly, so the positive pulse left 0.2 pC more per pair and OUT settled over 200 mV off mid-rail. The ratios move charge between main lobe and tail without touching the peaks. The longer devices also cut the output pair's drain conductance to about a half and a third, so an OUT offset unbalances the peaks less. |
 | Every pfet that sees the full supply at idle has L 0.18 um or more (0.2 um in the former). | At L 0.15 um the kit's pfet leaks about 2.3 nA/um at ff_hot, and the shapers and output stage alone drew 550 nA at idle. |
 | Each shaper has a MIM capacitor across its resistor (18 x 18 um in tx_shaper_p, 12 x 12 um in tx_shaper_n). | At ss_cold GP spent most of the pulse slewing from VDD to the diode threshold and never reached the diode's equilibrium. The capacitor kicks the gate to near its operating point when the switch closes. |
-| The shaper switches are narrow (nfet 4.5/0.15 um, pfet 7/0.18 um), and the resistors are res_high_po of w 2.4 l 1.2 um (positive) and w 7.9 l 4.7 um (negative). | A narrow switch's drop follows the other device type, so at sf_low and fs_low it gives back part of what the skewed diode loses, which about halves the imbalance at those corners. The negative resistor was widened from 5.2 to 7.9 um to centre the pair charge under mismatch. |
+| The shaper switches are narrow (nfet 4.5/0.15 um, pfet 7/0.18 um), and the resistors are res_high_po of w 2.4 l 1.2 um (positive) and w 7.9 l 4.7 um (negative). | A narrow switch's drop follows the other device type, so at sf_low and fs_low it gives back part of what the skewed diode loses, which about halves the imbalance at those corners. The negative resistor was widened from 5.2 to 7.9 um to centre the pair charge under mismatch, and set to 7 um after the release moved the pair charge. |
+| The NOR3 gates, the first stage of each driver and the line_bb buffer are twice the size that speed needs, and the starve legs are 0.55/0.27 um. | The variance of the pair charge over mismatch was split by device group, and the two NOR3 gates with their drivers carried most of it through the widths of the two polarities. Doubling them took the pair charge's sigma at tt from 34 to 27 fC for about 0.2 pJ more per symbol, and the shorter legs hold the code-1 width against the heavier line_bb edge. |
 | line_b is buffered by two inverters before both NOR3 gates. | line_b follows the starved node and rises slowly, so the threshold mismatch of the two NOR3 pull-downs moved PLS_P against PLS_NB by tens of ps and the pair charge by up to 0.1 pC. |
 
 The rest came while closing the corners and drawing the core:
@@ -215,7 +222,7 @@ The rest came while closing the corners and drawing the core:
 
 ## What was run and what was not
 
-Run on this revision, with the leaves extracted: `make test`, which runs the measurement code's tests and `signoff run` on signoff/ustpulse.toml and on the four leaf configurations (DRC, LVS, extraction and each leaf's own row). In signoff/ustpulse.toml that is the link bench and the pulse bench at the five corners, the pulse bench at codes 0, 2 and 3 and over 20 mismatch samples at tt, the two offset benches, the energy bench at tt, the idle and idle_burst benches, the model bench at the five corners, the logic bench, the stock flow, and the three planted faults. `make crossings` ran the pulse and idle benches at the crossings in doc/crossings.md, at code 1. `make plots` drew the figures from the sign-off run.
+Run on this revision, with the leaves extracted: `make test`, which runs the measurement code's tests and `signoff run` on signoff/ustpulse.toml and on the four leaf configurations (DRC, LVS, extraction and each leaf's own rows). In signoff/ustpulse.toml that is the link bench and the pulse bench at the five corners, the pulse bench at codes 0, 2 and 3 and over 20 mismatch samples at tt, sf_low and fs_low, the two offset benches, the energy bench at tt, the idle and idle_burst benches, the model bench at the five corners, the logic bench, the stock flow, and the four planted faults. `make crossings` ran the pulse and idle benches and every leaf's own bench at the crossings in doc/crossings.md, at code 1. `make variance` ran the split of the pair charge's spread by device group at tt. `make plots` drew the figures from the sign-off run. The crossings were not run under mismatch, and the mismatch samples were not run at ss_cold and ff_hot for the rows.
 
 Not run:
 

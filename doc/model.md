@@ -69,31 +69,31 @@ The figures come from the sign-off run of this revision, `signoff run signoff/us
 
 | Figure | tt | ss_cold | sf_low | fs_low | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| width_error_pct | 0.53 | 0.85 | 0.76 | 0.66 | 0.54 | at most 10 |
-| peak_error_pct | 0.14 | 0.12 | 0.22 | 0.09 | 0.12 | at most 15 |
-| bandwidth_10db_ghz | 2.63 | 2.51 | 2.71 | 2.57 | 2.69 | at least 1.5 (stretch) |
+| width_error_pct | 0.71 | 0.80 | 0.44 | 0.69 | 0.43 | at most 10 |
+| peak_error_pct | 0.10 | 0.11 | 1.06 | 0.11 | 0.28 | at most 15 |
+| bandwidth_10db_ghz | 2.85 | 2.63 | 2.77 | 2.71 | 2.85 | at least 1.5 (stretch) |
 
 The fit at the two corners that were also run alone:
 
 | Fit | tt | ss_cold |
 |---|---|---|
-| width, positive / negative (ps) | 203.8 / 216.9 | 215.6 / 206.5 |
-| peak, positive / negative (mV) | 155.3 / 159.8 | 90.9 / 99.4 |
-| delay, positive / negative (ps) | 1150 / 1208 | 1670 / 1744 |
-| charge, positive / negative (pC) | 1.034 / -1.027 | 0.691 / -0.675 |
+| width, positive / negative (ps) | 187.1 / 199.6 | 204.0 / 194.8 |
+| peak, positive / negative (mV) | 151.5 / 150.5 | 88.8 / 92.0 |
+| delay, positive / negative (ps) | 1049 / 1107 | 1528 / 1609 |
+| charge, positive / negative (pC) | 0.818 / -0.839 | 0.570 / -0.561 |
 | Thevenin resistance (Mohm) | 2.04 | 2.52 |
 
-On the transistors a pulse that follows one of the same polarity comes out within 1% of the single pulse, because the clamps restore GP and GN 30 ns before the next symbol.
+On the transistors a pulse that follows one of the same polarity comes out within 1% of the single pulse, because each shaper's release restores its gate node about a nanosecond after its own pulse, and the clamps hold it there from 10 ns later.
 
 ## Planted fault
 
-`tests/faults/shaper_clamp_unstrapped.patch` leaves out the met2 strap from the clamp drain to the gate node in the shaper plan that both shapers share, with both schematics changed to match. Neither clamp then reaches GP or GN, and between symbols each gate node is held only by its diode. The single pulses that the model is fitted to start from the operating point, while a pulse that follows one of its own polarity starts from wherever the last pulse left its gate node. Any fault without such memory would move the fit and the eight-symbol run together and never fail the model rows. The fault is aimed at model_width.
+`tests/faults/shaper_clamp_unstrapped.patch` leaves out the met2 straps from the release and clamp drains to the gate node in the shaper plan that both shapers share, with both schematics changed to match. Neither the release nor the clamp then reaches GP or GN, and between symbols each gate node is held only by its diode. The single pulses that the model is fitted to start from the operating point, while a pulse that follows one of its own polarity starts from wherever the last pulse left its gate node. Any fault without such memory would move the fit and the eight-symbol run together and never fail the model rows. A release left unconnected alone is such a fault once the clamps restore the gate before the next symbol, so it has a planted fault of its own (`release_unconnected`, caught by the tail rows). This one is aimed at model_width.
 
-Under the fault, the faults check of a `signoff run` on this design found model_width missed at every corner (extracted leaves; the sign-off run of this revision reports the same range, 11.6 to 27.2%):
+Under the fault, the faults check of the sign-off run of this revision found model_width missed at every corner (extracted leaves):
 
 | Corner | tt | ss_cold | sf_low | fs_low | ff_hot |
 |---|---|---|---|---|---|
-| width_error_pct | 17.7 | 26.3 | 27.2 | 22.7 | 11.6 |
-| peak_error_pct | 5.7 | 8.9 | 7.9 | 5.2 | 2.7 |
+| width_error_pct | 19.0 | 28.1 | 27.2 | 23.7 | 12.5 |
+| peak_error_pct | 5.7 | 8.8 | 8.3 | 5.1 | 2.6 |
 
-At tt the second positive pulse comes out 260 ps wide against the fitted 217 ps, and the negative pulses that follow another negative one 275 ps against 226 ps.
+At tt the second positive pulse comes out 249 ps wide against the fitted 206 ps, and the negative pulses that follow another negative one 266 ps against 215 ps.
