@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Splits the pair charge's spread over the mismatch samples of a pulse run by device group.
-
-Each sample of the run is simulated again once for each group, with the mismatch of every device outside the
-group switched off. The kit divides each device's mismatch by sqrt(w l mult) and uses mult for nothing else, so
-mult=1e12 on an instance removes its mismatch while every AGAUSS is still drawn in the same order, and the group
-keeps exactly the draws that it had in the full sample.
-
-    signoff sim signoff/ustpulse.toml pulse --corner tt --samples 20 --out build/variance/all
-    python3 tools/variance_split.py build/variance/all/spec/pulse build/variance/split
-"""
+"""Splits the pair charge's spread over the mismatch samples of a pulse run by device group (make variance)."""
 
 import argparse
 import concurrent.futures
@@ -21,6 +12,9 @@ import statistics
 import subprocess
 import sys
 
+# The kit divides each device's mismatch by sqrt(w l mult) and uses mult for nothing else, so mult=1e12 removes
+# an instance's mismatch while every AGAUSS is still drawn in the same order. A group then keeps exactly the draws
+# that it had in the full sample.
 QUIET = "mult=1e12"
 FORMER_POSITIVE = {"nor_p", "norp_1", "norp_2", "drvp_b", "PLS_P"}
 FORMER_NEGATIVE = {"nor_n", "norn_1", "norn_2", "drvn_b", "drvn", "PLS_NB"}
@@ -108,7 +102,7 @@ def sigma(values):
 
 
 def main(arguments):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=pathlib.Path, help="the pulse bench's folder of a run with samples")
     parser.add_argument("out", type=pathlib.Path)
     parser.add_argument("-j", type=int, default=4, help="ngspice runs at once, one thread each")

@@ -113,7 +113,7 @@ Codes 0, 2 and 3 are held by the project rows code_width_pos, code_width_neg, co
 
 The width must grow with every code step at every corner and for both polarities. signoff judges each row at each code on its own and cannot compare one code with another, so `make plots` makes this check (tools/plots.py reads the rows from values.csv and fails when a step does not widen the pulse). On the run above it prints that both widths grow with every step at all five corners.
 
-The other pulse figures at codes 0, 2 and 3 are printed by the same run but held by no row. The fits stay at 0.970 or more. The balance reaches 9.4% at code 2 (ss_cold) and 10.9% at code 3 (sf_low), against 4.4% at code 1. The settled offset reaches 64.7 mV at code 2 and 91.3 mV at code 3 (both ff_hot), so at code 3 the highest sustained rate for balanced data is about 0.8 Mpulse/s at that corner.
+The other pulse figures at codes 0, 2 and 3 are printed by the same run but held by no row. The fits stay at 0.970 or more. The balance reaches 9.4% at code 2 (ss_cold) and 10.9% at code 3 (sf_low), against 4.4% at code 1. The settled offset reaches 64.7 mV at code 2 and 91.3 mV at code 3 (both ff_hot), so at code 3 the highest sustained rate for balanced data is about 0.8 Mpulse/s at that corner. The tail charge after the positive pulse reaches 0.021 pC at code 3 (ss_cold), just over the 0.02 pC that the tail rows hold at code 1, because the wider pulse leaves GP further from VDD when the release's window closes.
 
 ![Width and peak against the width code](plots/width_code.png)
 
