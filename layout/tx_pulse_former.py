@@ -3,8 +3,6 @@
 from devices import GATE_GAP, HEAD, SOURCE_DRAIN, Box, label, mosfet, outward, rect, snap, stack, tap_strip
 
 
-# tx_pulse_former
-#
 # One nfet row above the VSS strip and one pfet row below the VDD strip, with three met2 channels: the lower one
 # takes the nfet sources and drains, the middle one the gates and the upper one the pfet sources and drains. Every
 # nfet has its gate heads facing up and every pfet facing down, so each source or drain column runs away from its

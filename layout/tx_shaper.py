@@ -4,8 +4,6 @@ from devices import (GATE_GAP, HEAD, SOURCE_DRAIN, Box, cap_mim_m3_1, label, mos
                      stack, tap_strip)
 
 
-# tx_shaper_p and tx_shaper_n
-#
 # Both shapers share one plan. It is drawn with the gate node (GP or GN) at the east edge, and tx_shaper_n is
 # mirrored so that each gate port faces tx_output. From west to east come the MIM, the resistor (switch node at
 # its lower head, gate node at its upper head), the switch, the release delay, the two release devices, the
