@@ -25,9 +25,14 @@ build/tx_burst.vvp: rtl/ustpulse_ctrl.sv benches/tx_source.sv
 	mkdir -p build
 	iverilog -g2012 -DBURST=4 -o $@ $^
 
-# drawn leaves, written to build/gds
+# drawn leaves and the macro, written to build/gds, and the macro's abstract view, which Magic writes from its GDS
 layout: $(VENV)/bin/python
 	$(VENV)/bin/python layout/leaves.py build/gds
+	mkdir -p build/lef
+	rm -f build/lef/ustpulse_tx.lef
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lef.tcl \
+		build/gds/ustpulse_tx.gds ustpulse_tx build/lef/ustpulse_tx.lef > build/lef/magic.log 2>&1
+	test -s build/lef/ustpulse_tx.lef || { cat build/lef/magic.log; exit 1; }
 
 # main job: the 32-bit link at the typical corner
 link: $(VENV)/bin/python rtl layout

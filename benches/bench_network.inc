@@ -22,3 +22,8 @@ ccouple couple_top ant 1n
 rantenna ant 0 50
 lshunt ant shunt 100n
 rshunt shunt 0 21
+
+* The divider's res_xhigh_po segments can throw the first Newton steps of the operating point far enough
+* that the kit's body expression overflows and ngspice prints an error (some mismatch samples, fs_low), so
+* the operating point goes to gmin stepping at once.
+.options noopiter

@@ -5,7 +5,7 @@
 .include divider_replica.inc
 .include pulse_symbols.inc
 .include ../spice/ustpulse_tx.spice
-xdut vdd 0 ibias bias_en fire pol hold code0 code1 out ustpulse_tx
+xdut vdd 0 ibias bias_en fire pol hold code0 code1 out start ustpulse_tx
 .include energy_split.inc
 
 .control

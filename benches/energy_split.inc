@@ -2,12 +2,12 @@
 * with its own buffers, reference mirror and antenna network, driven by the same stimulus sources
 
 * keep the body equal to ustpulse_tx, with one supply pin per leaf
-.subckt tx_split VDD_FORMER VDD_SHAPER_P VDD_SHAPER_N VDD_OUTPUT VDD_MIDRAIL VSS IBIAS BIAS_EN FIRE POL HOLD CODE0 CODE1 OUT
+.subckt tx_split VDD_FORMER VDD_SHAPER_P VDD_SHAPER_N VDD_OUTPUT VDD_MIDRAIL VSS IBIAS BIAS_EN FIRE POL HOLD CODE0 CODE1 OUT START
 xformer VDD_FORMER VSS IBIAS BIAS_EN FIRE POL CODE0 CODE1 pls_p pls_nb tx_pulse_former
 xshaper_p VDD_SHAPER_P VSS pls_p HOLD gp tx_shaper_p
 xshaper_n VDD_SHAPER_N VSS pls_nb HOLD gn tx_shaper_n
 xoutput VDD_OUTPUT VSS gp gn OUT tx_output
-xmidrail VDD_MIDRAIL VSS OUT tx_midrail
+xmidrail VDD_MIDRAIL VSS START OUT tx_midrail
 cw_pls_p pls_p VSS 4f
 cw_pls_nb pls_nb VSS 4f
 cw_gp gp VSS 6f
@@ -24,7 +24,7 @@ vsense_block_shaper_n split_vdd split_vdd_shaper_n 0
 vsense_block_output split_vdd split_vdd_output 0
 vsense_block_midrail split_vdd split_vdd_midrail 0
 xsplit split_vdd_former split_vdd_shaper_p split_vdd_shaper_n split_vdd_output split_vdd_midrail 0
-+ split_ibias split_bias_en split_fire split_pol split_hold split_code0 split_code1 split_out tx_split
++ split_ibias split_bias_en split_fire split_pol split_hold split_code0 split_code1 split_out split_start tx_split
 
 * buffers, on a supply of their own so that vlogic feeds only the macro's buffers
 vsplit_logic split_logic 0 {vdd}
@@ -34,6 +34,7 @@ xsplit_buffer_bias bias_source 0 0 split_logic split_logic split_bias_en sky130_
 xsplit_buffer_hold hold_source 0 0 split_logic split_logic split_hold sky130_fd_sc_hd__buf_2
 xsplit_buffer_code0 code0_source 0 0 split_logic split_logic split_code0 sky130_fd_sc_hd__buf_2
 xsplit_buffer_code1 code1_source 0 0 split_logic split_logic split_code1 sky130_fd_sc_hd__buf_2
+xsplit_buffer_start start_source 0 0 split_logic split_logic split_start sky130_fd_sc_hd__buf_2
 
 * reference mirror and its wiring
 vsplit_reference split_reference_supply 0 {vdd}

@@ -8,7 +8,7 @@ vbias bias_source 0 0
 vhold hold_source 0 {vdd}
 vpol pol_source 0 0
 .include ../spice/ustpulse_tx.spice
-xdut vdd 0 ibias bias_en fire pol hold code0 code1 out ustpulse_tx
+xdut vdd 0 ibias bias_en fire pol hold code0 code1 out start ustpulse_tx
 
 .control
 set wr_singlescale

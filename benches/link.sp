@@ -4,14 +4,14 @@
 .include cosim_control.inc
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/tx_source.vvp"] delay=1p
 .include ../spice/ustpulse_tx.spice
-xdut vdd 0 ibias bias_en fire pol hold code0 code1 out ustpulse_tx
+xdut vdd 0 ibias bias_en fire pol hold code0 code1 out start ustpulse_tx
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(ant) v(out)
-tran 10p 1.64u 0 20p
+tran 10p 1.69u 0 20p
 wrdata link.txt v(ant) v(out)
-echo "first=25e-9" > link_times.txt
+echo "first=75e-9" > link_times.txt
 .endc
 .end

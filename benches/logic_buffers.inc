@@ -10,3 +10,7 @@ xbuffer_code1 code1_source 0 0 vlogic vlogic code1 sky130_fd_sc_hd__buf_2
 .param code=1
 vcode0 code0_source 0 {(code == 1 || code == 3) ? vdd : 0}
 vcode1 code1_source 0 {code >= 2 ? vdd : 0}
+
+* start path off: OUT begins at mid-rail from the operating point
+xbuffer_start start_source 0 0 vlogic vlogic start sky130_fd_sc_hd__buf_2
+vstart start_source 0 0

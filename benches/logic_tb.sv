@@ -10,13 +10,14 @@ module logic_tb;
     localparam real THRESHOLD = 0.0375;
     localparam int SEED = 20240611;
     localparam int MESSAGES = 20;
+    localparam int START_CYCLES = 4096;
 
     logic clk_free = 1'b0;
     logic clk;
     logic rst_n;
     logic bit_valid = 1'b0;
     logic bit_data = 1'b0;
-    logic bit_ready, busy, fire, pol, bias_en, hold;
+    logic bit_ready, busy, fire, pol, bias_en, hold, start;
     logic stop_request = 1'b0;
     logic clock_enable, clock_enable_latched;
     real  ant, out;
@@ -54,7 +55,8 @@ module logic_tb;
         .fire      (fire),
         .pol       (pol),
         .bias_en   (bias_en),
-        .hold      (hold)
+        .hold      (hold),
+        .start     (start)
     );
 
     ustpulse_model model (
@@ -78,11 +80,11 @@ module logic_tb;
     // Every output must be 0 or 1 from the first reset on, sampled in the middle
     // of each clock phase and just after each reset is asserted.
     function automatic int unknown_count();
-        logic [5:0] outputs;
+        logic [6:0] outputs;
         int count;
-        outputs = {bit_ready, busy, fire, pol, bias_en, hold};
+        outputs = {bit_ready, busy, fire, pol, bias_en, hold, start};
         count = 0;
-        for (int i = 0; i < 6; i++)
+        for (int i = 0; i < 7; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
                 count++;
         if (ant != ant || out != out)
@@ -96,16 +98,33 @@ module logic_tb;
         if (count > 0) begin
             unknown_outputs += count;
             if (unknown_outputs <= MESSAGES)
-                $display("UNKNOWN at %0.3f ns (%s): bit_ready %b busy %b fire %b pol %b bias_en %b hold %b",
-                         $realtime, when, bit_ready, busy, fire, pol, bias_en, hold);
+                $display("UNKNOWN at %0.3f ns (%s): bit_ready %b busy %b fire %b pol %b bias_en %b hold %b start %b",
+                         $realtime, when, bit_ready, busy, fire, pol, bias_en, hold, start);
         end
     endtask
 
     task automatic check_idle(input string when);
         check_known(when);
-        if (busy !== 1'b0 || fire !== 1'b0 || bias_en !== 1'b0 || hold !== 1'b1 || bit_ready !== 1'b1)
-            fail($sformatf("%s: outputs not idle (busy %b fire %b bias_en %b hold %b bit_ready %b)",
-                           when, busy, fire, bias_en, hold, bit_ready));
+        if (start !== 1'b0 || busy !== 1'b0 || fire !== 1'b0 || bias_en !== 1'b0 || hold !== 1'b1 ||
+            bit_ready !== 1'b1)
+            fail($sformatf("%s: outputs not idle (start %b busy %b fire %b bias_en %b hold %b bit_ready %b)",
+                           when, start, busy, fire, bias_en, hold, bit_ready));
+    endtask
+
+    task automatic check_waiting(input string when);
+        check_known(when);
+        if (start !== 1'b0 || busy !== 1'b1 || fire !== 1'b0 || bias_en !== 1'b0 || hold !== 1'b1 ||
+            bit_ready !== 1'b0)
+            fail($sformatf("%s: outputs not waiting for the start (start %b busy %b fire %b bias_en %b hold %b bit_ready %b)",
+                           when, start, busy, fire, bias_en, hold, bit_ready));
+    endtask
+
+    task automatic check_start(input string when);
+        check_known(when);
+        if (start !== 1'b1 || busy !== 1'b1 || fire !== 1'b0 || bias_en !== 1'b0 || hold !== 1'b1 ||
+            bit_ready !== 1'b0)
+            fail($sformatf("%s: outputs not in the start (start %b busy %b fire %b bias_en %b hold %b bit_ready %b)",
+                           when, start, busy, fire, bias_en, hold, bit_ready));
     endtask
 
     always @(negedge clk_free)
@@ -117,14 +136,20 @@ module logic_tb;
             #(PERIOD / 4) check_known("clock high");
 
     // reference sequence
-    // ref_cycle is the cycle of the running symbol, or -1 when idle.
+    // ref_start is the number of start cycles left, one more while reset is held and
+    // start has not risen yet, and ref_cycle the cycle of the running symbol, or -1
+    // when idle.
+    int   ref_start = 0;
     int   ref_cycle = -1;
     logic ref_pol = 1'b0;
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            ref_start = START_CYCLES > 0 ? START_CYCLES + 1 : 0;
             ref_cycle = -1;
             ref_pol = 1'b0;
+        end else if (ref_start > 0) begin
+            ref_start--;
         end else if (bit_valid && (ref_cycle == -1 || ref_cycle == 4)) begin
             ref_cycle = 0;
             ref_pol = bit_data;
@@ -136,17 +161,44 @@ module logic_tb;
     end
 
     always @(negedge clk_free) begin
-        logic expect_fire, expect_bias, expect_busy, expect_ready;
+        logic expect_start, expect_fire, expect_bias, expect_busy, expect_ready;
         if (rst_n !== 1'bx) begin
+            expect_start = ref_start > 0 && ref_start <= START_CYCLES;
             expect_fire  = ref_cycle == 0;
             expect_bias  = ref_cycle == 0 || ref_cycle == 1;
-            expect_busy  = ref_cycle >= 0;
-            expect_ready = ref_cycle == -1 || ref_cycle == 4;
-            if (fire !== expect_fire || bias_en !== expect_bias || hold !== !expect_bias ||
-                busy !== expect_busy || bit_ready !== expect_ready || pol !== ref_pol)
-                fail($sformatf("cycle %0d: fire %b bias_en %b hold %b busy %b bit_ready %b pol %b, expected %b %b %b %b %b %b",
-                               ref_cycle, fire, bias_en, hold, busy, bit_ready, pol,
-                               expect_fire, expect_bias, !expect_bias, expect_busy, expect_ready, ref_pol));
+            expect_busy  = ref_start > 0 || ref_cycle >= 0;
+            expect_ready = ref_start == 0 && (ref_cycle == -1 || ref_cycle == 4);
+            if (start !== expect_start || fire !== expect_fire || bias_en !== expect_bias ||
+                hold !== !expect_bias || busy !== expect_busy || bit_ready !== expect_ready || pol !== ref_pol)
+                fail($sformatf("start %0d, cycle %0d: start %b fire %b bias_en %b hold %b busy %b bit_ready %b pol %b, expected %b %b %b %b %b %b %b",
+                               ref_start, ref_cycle, start, fire, bias_en, hold, busy, bit_ready, pol,
+                               expect_start, expect_fire, expect_bias, !expect_bias, expect_busy, expect_ready,
+                               ref_pol));
+        end
+    end
+
+    // start length
+    // Edges are counted with start as it was before each edge, so a start that ends
+    // on time has seen exactly START_CYCLES of them since the reset was released.
+    int start_edges = 0;
+    int starts = 0;
+    int last_start_cycles = 0;
+
+    always @(negedge rst_n)
+        start_edges = 0;
+
+    always @(posedge clk)
+        if (rst_n === 1'b1 && start === 1'b1)
+            start_edges++;
+
+    // A reset ends a start early and takes start low at once; only a start that ends
+    // on its own count is judged.
+    always @(negedge start) begin
+        if (rst_n === 1'b1) begin
+            starts++;
+            last_start_cycles = start_edges;
+            if (start_edges != START_CYCLES)
+                fail($sformatf("start high for %0d cycles after the reset", start_edges));
         end
     end
 
@@ -158,7 +210,7 @@ module logic_tb;
     end
 
     // clock stopped only while busy is low
-    logic [5:0] stopped_outputs;
+    logic [6:0] stopped_outputs;
     logic       stopped = 1'b0;
 
     always @(posedge clk_free) begin
@@ -166,11 +218,11 @@ module logic_tb;
             suppressed_edges++;
             if (!stopped) begin
                 stopped = 1'b1;
-                stopped_outputs = {bit_ready, busy, fire, pol, bias_en, hold};
+                stopped_outputs = {bit_ready, busy, fire, pol, bias_en, hold, start};
             end
             if (busy !== 1'b0)
                 fail("clock stopped while busy is high");
-            if ({bit_ready, busy, fire, pol, bias_en, hold} !== stopped_outputs)
+            if ({bit_ready, busy, fire, pol, bias_en, hold, start} !== stopped_outputs)
                 fail("outputs moved while the clock was stopped");
         end else begin
             stopped = 1'b0;
@@ -264,6 +316,11 @@ module logic_tb;
         repeat (cycles) @(negedge clk_free);
     endtask
 
+    task automatic wait_start(input string when);
+        do @(negedge clk_free); while (start !== 1'b0);
+        check_idle(when);
+    endtask
+
     task automatic stop_clock(input int cycles);
         stop_request = 1'b1;
         do @(negedge clk_free); while (clock_enable_latched !== 1'b0);
@@ -280,7 +337,7 @@ module logic_tb;
         #1 bit_valid = 1'b0;
         #(offset - 1.0) rst_n = 1'b0;
         resets_in_symbol++;
-        #0.001 check_idle("reset in a symbol");
+        #0.001 check_waiting("reset in a symbol");
         #(length) @(negedge clk_free);
         rst_n = 1'b1;
     endtask
@@ -290,12 +347,19 @@ module logic_tb;
 
         // reset from time zero, before the first clock edge
         rst_n = 1'b0;
-        #1 check_idle("reset at time zero, no clock edge yet");
+        #1 check_waiting("reset at time zero, no clock edge yet");
         repeat (2) @(negedge clk_free);
-        check_idle("reset held over two clock edges");
+        check_waiting("reset held over two clock edges");
         rst_n = 1'b1;
         idle_cycles(3);
-        check_idle("after the reset is released");
+        check_start("after the reset is released");
+
+        // reset again part-way through the start, which must begin its count anew
+        idle_cycles(START_CYCLES / 3);
+        rst_n = 1'b0;
+        #0.001 check_waiting("reset in the start");
+        @(negedge clk_free) rst_n = 1'b1;
+        wait_start("after the start");
 
         // random bits with random gaps
         repeat (150) begin
@@ -335,10 +399,13 @@ module logic_tb;
             idle_cycles(1 + draw(4));
         end
 
-        // reset while idle, then a final burst
+        // reset while idle, a clock stop requested during the start, then a final burst
+        // The gate must keep the clock running until the start ends on its own count.
         @(negedge clk_free) rst_n = 1'b0;
-        #0.001 check_idle("reset while idle");
+        #0.001 check_waiting("reset while idle");
         @(negedge clk_free) rst_n = 1'b1;
+        stop_clock(2 + draw(30));
+        check_idle("clock restarted after the start");
         repeat (32)
             send_bit(draw(2), 1'b1);
         bit_valid = 1'b0;
@@ -353,11 +420,15 @@ module logic_tb;
             fail($sformatf("%0d pulses for %0d bits", pulses, bits_accepted));
         if (suppressed_edges == 0)
             fail("the clock was never stopped");
+        if (starts != resets_in_symbol + 2)
+            fail($sformatf("%0d starts ended, %0d expected", starts, resets_in_symbol + 2));
 
         $display("bits_accepted = %0d", bits_accepted);
         $display("pulses = %0d", pulses);
         $display("resets_in_symbol = %0d", resets_in_symbol);
         $display("stopped_edges = %0d", suppressed_edges);
+        $display("starts = %0d", starts);
+        $display("start_cycles = %0d", last_start_cycles);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
@@ -365,7 +436,7 @@ module logic_tb;
 
     // watchdog
     initial begin
-        #1ms;
+        #2ms;
         fail("time-out");
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);

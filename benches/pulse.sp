@@ -5,7 +5,7 @@
 .include pulse_symbols.inc
 .include divider_replica.inc
 .include ../spice/ustpulse_tx.spice
-xdut vdd 0 ibias bias_en fire pol hold code0 code1 out ustpulse_tx
+xdut vdd 0 ibias bias_en fire pol hold code0 code1 out start ustpulse_tx
 
 .control
 set num_threads=1

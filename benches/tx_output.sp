@@ -14,7 +14,7 @@ xformer vdd 0 ibias bias_en fire pol code0 code1 pls_p pls_nb tx_pulse_former
 xshaper_p vdd 0 pls_p hold gp tx_shaper_p
 xshaper_n vdd 0 pls_nb hold gn tx_shaper_n
 xoutput vdd 0 gp gn out tx_output
-xmidrail vdd 0 out tx_midrail
+xmidrail vdd 0 start out tx_midrail
 
 * estimated wire loads between the leaves, the gate straps are in the extracted layout
 cw_pls_p pls_p 0 4f

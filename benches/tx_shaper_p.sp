@@ -13,7 +13,7 @@ xformer vdd 0 ibias bias_en fire pol code0 code1 pls_p pls_nb tx_pulse_former
 xdut vdd 0 pls_p hold gp tx_shaper_p
 xshaper_n vdd 0 pls_nb hold gn tx_shaper_n
 xoutput vdd 0 gp gn out tx_output
-xmidrail vdd 0 out tx_midrail
+xmidrail vdd 0 start out tx_midrail
 
 * settled reference: a second copy with its switch held on and OUT held at mid-rail
 xsettled vdd 0 vdd 0 gp_settled tx_shaper_p

@@ -8,10 +8,15 @@ module tx_source (
     output logic pol,
     output logic bias_en,
     output logic hold,
-    output logic busy
+    output logic busy,
+    output logic start
 );
 
     localparam logic [31:0] PATTERN = 32'hB5C3_1E6A;
+
+    // The benches start OUT at mid-rail, so the start is cut to four cycles. The
+    // delivered 41 us of 100 MHz clock would make the link run about 25 times longer.
+    localparam int unsigned START_CYCLES = 4;
 
 `ifdef BURST
     localparam int unsigned BITS = `BURST;
@@ -53,7 +58,7 @@ module tx_source (
             sent <= sent + 6'd1;
     end
 
-    ustpulse_ctrl control (
+    ustpulse_ctrl #(.START_CYCLES(START_CYCLES)) control (
         .clk       (gated_clk),
         .rst_n     (rst_n),
         .bit_valid (bit_valid),
@@ -63,7 +68,8 @@ module tx_source (
         .fire      (fire),
         .pol       (pol),
         .bias_en   (bias_en),
-        .hold      (hold)
+        .hold      (hold),
+        .start     (start)
     );
 
 endmodule

@@ -112,11 +112,21 @@ The plan of ustpulse was reviewed before any circuit existed, by hand calculatio
      - medium
      - ``make crossings`` runs every leaf's own bench as well, and doc/crossings.md records every figure, misses included. The 5% margin is a project row of the former's configuration. It is not met yet, and doc/notes/former-width-margin.md records the attempts.
      - ``pls_p_width_margin``, ``pls_nb_width_margin`` (tx_pulse_former configuration); doc/crossings.md
+   * - 21
+     - After power-up OUT needed 6 to 7.5 ms to reach mid-rail through the divider, and until then the pulses missed: with OUT at 11 mV the negative peak was 10.7 mV, and with OUT at 0.35 V the balance was 41% (tt). No spurious pulse appeared during the ramp.
+     - medium
+     - tx_midrail has a start path: while START is high, two switched res_high_po legs of about 10 kohm take OUT to VDD/2 with a time constant near 5 us. The timing control raises start at the first clock edge after reset for 4096 cycles, with busy high and nothing fired. The switches are at L 0.25 for leakage.
+     - ``start_time_us`` and ``start_antenna_excursion`` (power-up bench of the whole extracted macro, every corner); ``start_leakage_na`` at ff_hot and ``start_time_us`` of the tx_midrail configuration; the idle rows with START low
    * - 22
      - The NMOS mirror's single diode pair sat at position 2 of 6 in tx_output. The schematics gave 0.29 um2 of junction area per um of width where the drawing has 0.36, and one driver's finger count differed from the layout.
      - low
      - The NMOS mirror is 24 fingers of 3 um with its two diode pairs at positions 3 and 8 of 12, so their centroid is the array's. Every schematic device carries the drawn junction areas and finger count, checked against Magic's extraction.
      - LVS of every leaf; pulse bench
+   * - 23
+     - A start of 4096 cycles after reset adds 41 us of 100 MHz clock to every bench that runs the control, about 25 times the link's run time.
+     - high
+     - The start count is the parameter ``START_CYCLES``, 4096 as delivered. The link and idle_burst benches build the control with 4 cycles (benches/tx_source.sv says so), the power-up bench drives START from a source shaped as the control's output with a 10 ns step, and the logic bench checks the delivered count.
+     - logic bench (``start_cycles`` = 4096, ``logic_bench``); CI wall time
    * - 24
      - With the release in place, the planted model fault of clamps left unstrapped no longer leaves memory from one symbol to the next, so the model rows would not catch it. A release left unconnected is a static slip that a refitted model cannot see.
      - high

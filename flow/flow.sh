@@ -53,7 +53,7 @@ puts "antenna [check_antennas]"
 # Activities are toggles per clock cycle, set on the register outputs. Over the
 # five cycles of a symbol fire, bias_en, hold and bit_ready toggle twice and busy
 # stays high. The counter's bits toggle four, two and two times, and pol and
-# bit_data change on half the bits.
+# bit_data change on half the bits. The start count has ended.
 set_power_activity -input -activity 0.0 -duty 1.0
 set_power_activity -input_ports bit_data -activity 0.1 -duty 0.5
 foreach {register activity duty} {
@@ -70,6 +70,20 @@ foreach {register activity duty} {
     if { [llength $pins] != 1 } { error "register $register not found once" }
     set_power_activity -pins [lindex $pins 0] -activity $activity -duty $duty
 }
+
+# start registers, still once the start is over (start_done high, the others low)
+set held 0
+foreach cell [get_cells *] {
+    set name [get_full_name $cell]
+    if { [string first "start\$" $name] == 0 || [string first "start_count\[" $name] == 0 } {
+        set_power_activity -pins [get_pins -of_objects $cell -filter "direction == output"] -activity 0.0 -duty 0.0
+        incr held
+    } elseif { [string first "start_done\$" $name] == 0 } {
+        set_power_activity -pins [get_pins -of_objects $cell -filter "direction == output"] -activity 0.0 -duty 1.0
+        incr held
+    }
+}
+if { $held < 3 } { error "start registers not found" }
 report_power -corner typical
 puts "power_typical [lindex [sta::design_power [sta::find_scene typical]] 3]"
 TCL

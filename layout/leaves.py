@@ -1,16 +1,19 @@
 #!/usr/bin/env python3
-"""Draws the drawn leaves of the ustpulse macro with gdstk: python3 layout/leaves.py OUTDIR [CELL ...]."""
+"""Draws the leaves of the ustpulse macro and the macro itself with gdstk: python3 layout/leaves.py OUTDIR [CELL ...]."""
 
 import pathlib
 import sys
 
 import gdstk
 
+from tx_midrail import tx_midrail
 from tx_output import tx_output
 from tx_pulse_former import tx_pulse_former
 from tx_shaper import tx_shaper_n, tx_shaper_p
+from ustpulse_tx import ustpulse_tx
 
-CELLS = {"tx_output": tx_output, "tx_shaper_p": tx_shaper_p, "tx_shaper_n": tx_shaper_n, "tx_pulse_former": tx_pulse_former}
+CELLS = {"tx_output": tx_output, "tx_shaper_p": tx_shaper_p, "tx_shaper_n": tx_shaper_n, "tx_pulse_former": tx_pulse_former,
+         "tx_midrail": tx_midrail, "ustpulse_tx": ustpulse_tx}
 
 
 def main(arguments):

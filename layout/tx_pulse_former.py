@@ -86,7 +86,9 @@ FORMER_TRACKS = {
 FORMER_PORTS = {"IBIAS": "middle", "BIAS_EN": "middle", "FIRE": "middle", "POL": "middle", "CODE0": "middle",
                 "CODE1": "middle", "PLS_P": "lower", "PLS_NB": "lower"}
 # a riser's x is its net's first via in the lowest channel it uses, unless moved here (um, east positive)
-FORMER_RISER_SHIFT = {}
+# The input inverters' risers move east, off the input's gate stub, so that the macro can land a via stack on
+# each input port.
+FORMER_RISER_SHIFT = {"fire_b": 0.5, "pol_b": 0.5, "en_b": 0.5, "code0_b": 0.5, "code1_b": 0.38}
 
 
 def diffusion_length(length, columns):

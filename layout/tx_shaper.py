@@ -256,6 +256,6 @@ def tx_shaper_n(library):
     cell = shaper(library, "tx_shaper_n", rows=("pfet", "nfet"), switch=(7.0, 0.18), clamp=(1.0, 0.15),
                   inverters=[(0.84, 0.18, 0.42, 0.15)] * 2,
                   delay=[(0.84, 0.18, 0.42, 0.15, 8.0), (0.84, 0.18, 0.42, 0.15), (0.84, 0.18, 0.42, 0.15, 4.0)],
-                  release=(1.5, 0.15), resistor=(7.0, 4.7), capacitor=(12.0, 12.0),
+                  release=(1.5, 0.15), resistor=(6.5, 4.7), capacitor=(12.0, 12.0),
                   ports=("VDD", "VSS", "PLS_NB", "HOLD", "GN"), gate_on_top_plate=True)
     return mirrored(cell)

@@ -212,7 +212,7 @@ def transistor_deck(title, header, netlist, stimulus, stop, name, extra_parts=()
         *parts,
         stimulus,
         f".include {ROOT / 'spice' / 'ustpulse_tx.spice'}",
-        "xdut vdd 0 ibias bias_en fire pol hold code0 code1 out ustpulse_tx",
+        "xdut vdd 0 ibias bias_en fire pol hold code0 code1 out start ustpulse_tx",
         "",
         ".control",
         "set num_threads=1",

@@ -9,7 +9,7 @@ xmh2p clamp_g hold_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.302
 
 * switch and resistor
 xmsw sw PLS_NB VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.18 nf=1 ad=2.52 as=2.52 pd=14.72 ps=14.72 $ narrow so its drop follows the pfet like the GP diode, which halves the skew-corner balance; L 0.18 because it sees VDD at idle
-xr sw GN VSS sky130_fd_pr__res_high_po w=7 l=4.7 $ sets the negative peak against the positive one; at 5.2 um the fs_low balance reached 10%
+xr sw GN VSS sky130_fd_pr__res_high_po w=6.5 l=4.7 $ centres the pair charge of the drawn macro over the mismatch samples; at 5.2 um the fs_low balance reached 10%
 
 * speed-up capacitor
 xcs GN sw sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 300 fF; sets the negative pulse's charge against the positive one

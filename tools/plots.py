@@ -18,7 +18,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from measure import waveform  # noqa: E402
 
-DRAWN = ["tx_output", "tx_shaper_p", "tx_shaper_n", "tx_pulse_former"]
+LEAVES = ["tx_output", "tx_shaper_p", "tx_shaper_n", "tx_pulse_former", "tx_midrail"]
+DRAWN = LEAVES + ["ustpulse_tx"]
 CORNERS = ["tt", "ss_cold", "sf_low", "fs_low", "ff_hot"]
 CODES = [0, 1, 2, 3]
 BLOCKS = [("former", "tx_pulse_former"), ("ibias", "IBIAS (gated bias)"), ("shaper_p", "tx_shaper_p"),
@@ -63,7 +64,7 @@ def layout(gds, png):
     for (layer, datatype), (colour, _) in LAYERS.items():
         for polygon in top.get_polygons(layer=layer, datatype=datatype):
             axes.fill(*polygon.points.T, color=colour, alpha=0.45, linewidth=0)
-    for label in top.get_labels():
+    for label in top.get_labels(depth=0):
         if label.layer in (68, 69, 70, 71) and label.texttype in (5, 16):
             axes.annotate(label.text, label.origin, fontsize=7, ha="center")
     axes.set_aspect("equal")
@@ -81,14 +82,15 @@ def layout(gds, png):
 # run files
 
 def view(folder):
-    """How the run simulated the drawn leaves, from the cells that signoff wrote beside the deck."""
+    """How the run simulated the macro and its leaves, from the cells that signoff wrote beside the deck."""
     cells = pathlib.Path(folder) / "cells.spice"
     if not cells.is_file():
         raise PlotError(f"{cells}: no such file, so the netlist of the run is unknown")
     text = cells.read_text(errors="replace")
     extracted = [cell for cell in DRAWN if f"* {cell}, extracted by Magic" in text]
-    if len(extracted) == len(DRAWN):
-        return "extracted leaves, schematic tx_midrail"
+    leaves = [cell for cell in LEAVES if f".subckt {cell} " in text]
+    if "ustpulse_tx" in extracted and set(leaves) <= set(extracted):
+        return "whole macro extracted"
     if not extracted:
         return "schematic"
     return f"{', '.join(extracted)} extracted, the rest schematic"
