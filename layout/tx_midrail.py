@@ -8,7 +8,7 @@ SEGMENTS = 20  # in each half
 PAIRS = SEGMENTS  # pairs of segments over both halves
 PITCH = 0.69 + 0.48  # poly resistor to poly resistor, as the kit's generator spaces them
 ARRAY_Y = 1.2
-LEG = (1.41, 43.0)  # res_high_po w, l
+LEG = (1.41, 40.0)  # res_high_po w, l
 RAIL = 0.41
 LINE = 0.5  # width of the met2 lines down the start column
 

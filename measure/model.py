@@ -211,7 +211,6 @@ def transistor_deck(title, header, netlist, stimulus, stop, name, extra_parts=()
         f".include {netlist}",
         *parts,
         stimulus,
-        f".include {ROOT / 'spice' / 'ustpulse_tx.spice'}",
         "xdut vdd 0 ibias bias_en fire pol hold code0 code1 out start ustpulse_tx",
         "",
         ".control",

@@ -54,7 +54,7 @@ xmip start_b START VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.3024 a
 * The switches sit on the rails, so each sees its full gate drive and the legs meet only at OUT.
 * Neither switch is at L 0.15: the kit's pfet there leaks 9 nA at ff_hot for 4 um, at L 0.25 a few pA.
 xmsp leg_top start_b VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=2 ad=2.88 as=5.76 pd=16.72 ps=33.44 $ 280 to 425 ohm on, within 120 ohm of the nfet at every corner
-xrsp leg_top OUT VSS sky130_fd_pr__res_high_po w=1.41 l=43 $ about 10 kohm, 5 us with the other leg on 1 nF
+xrsp leg_top OUT VSS sky130_fd_pr__res_high_po w=1.41 l=40 $ about 10 kohm, 5 us with the other leg on 1 nF
 xmsn leg_bot START VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.44 as=1.44 pd=8.72 ps=8.72 $ 290 to 340 ohm on, as the pfet
-xrsn OUT leg_bot VSS sky130_fd_pr__res_high_po w=1.41 l=43 $ matched to xrsp so the start ends at VDD/2
+xrsn OUT leg_bot VSS sky130_fd_pr__res_high_po w=1.41 l=40 $ matched to xrsp so the start ends at VDD/2
 .ends tx_midrail

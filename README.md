@@ -11,7 +11,7 @@ ustpulse is an impulse-radio UWB transmitter macro for a SKY130 body-sensor chip
            | line, two NOR3 gates    |  PLS_NB +------------+  GN  | push-pull |          |          |
            +-------------------------+-------->| tx_shaper_n|----->|           |   +------+-----+  50 ohm || 100 nH
  HOLD ---------------------------------------->+------------+      +-----------+   | tx_midrail |  (bench parts)
- START ----------------------------------------------------------------------------> 8 Mohm and |
+ START ----------------------------------------------------------------------------> 7.2 Mohm,  |
                                                                                    | start legs |
                                                                                    +------------+
  ustpulse_ctrl (SystemVerilog, 100 MHz): FIRE, POL, BIAS_EN, HOLD, busy, start
@@ -111,7 +111,7 @@ The crossings of supply, temperature and passives that the corners leave out, wi
 | tx_shaper_p | spice/tx_shaper_p.spice | switch, res_high_po and MIM capacitor into GP, a self-timed release that pulls GP to VDD about 0.5 to 1 ns after PLS_P falls, clamp of GP while HOLD is high |
 | tx_shaper_n | spice/tx_shaper_n.spice | the complementary shaper into GN, its release of GN to VSS after PLS_NB rises, clamp of GN |
 | tx_output | spice/tx_output.spice | the GP and GN diodes and the common-source PMOS and NMOS with drains tied at OUT (mirror ratios 3 and 5) |
-| tx_midrail | spice/tx_midrail.spice | res_xhigh_po divider of 8 Mohm that holds OUT at VDD/2, drawn as 40 segments, and the start path: two res_high_po legs of about 10 kohm switched onto VDD and VSS while START is high |
+| tx_midrail | spice/tx_midrail.spice | res_xhigh_po divider of 7.2 Mohm that holds OUT at VDD/2, drawn as 40 segments, and the start path: two res_high_po legs of about 10 kohm switched onto VDD and VSS while START is high |
 | ustpulse_tx | spice/ustpulse_tx.spice | top level of the macro; drawn whole, so every bench of the macro runs on its extraction |
 | ustpulse_ctrl | rtl/ustpulse_ctrl.sv | symbol timing control with the start after reset (START_CYCLES, 4096 as delivered), described in doc/timing_control.md |
 | ustpulse_model | rtl/ustpulse_model.sv | real-number model of ustpulse_tx for Icarus, fitted at each corner, described in doc/model.md |

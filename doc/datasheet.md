@@ -11,8 +11,11 @@ The circuit follows the Gaussian pulse generator of "Data Modulation Technique a
  POL  ---->| tx_pulse_former         |-------->| tx_shaper_p|----->|           |
            | starved inverted delay  |         +------------+      | tx_output |--- OUT --+-- 1 nF --+-- ANT
            | line, two NOR3 gates    |  PLS_NB +------------+  GN  | push-pull |          |          |
-           +-------------------------+-------->| tx_shaper_n|----->|           |    tx_midrail   50 ohm || 100 nH
- HOLD ---------------------------------------->+------------+      +-----------+    (8 Mohm)      (board parts)
+           +-------------------------+-------->| tx_shaper_n|----->|           |   +------+-----+  50 ohm || 100 nH
+ HOLD ---------------------------------------->+------------+      +-----------+   | tx_midrail |  (board parts)
+ START ----------------------------------------------------------------------------> 7.2 Mohm,  |
+                                                                                   | start legs |
+                                                                                   +------------+
 ```
 
 | Block | Function |
@@ -21,23 +24,28 @@ The circuit follows the Gaussian pulse generator of "Data Modulation Technique a
 | tx_shaper_p | NMOS switch, res_high_po and MIM capacitor into GP, a self-timed release of GP to VDD after the pulse, clamp of GP to VDD while HOLD is high |
 | tx_shaper_n | PMOS switch, res_high_po and MIM capacitor into GN, a self-timed release of GN to VSS after the pulse, clamp of GN to VSS while HOLD is high |
 | tx_output | the GP and GN diodes and the common-source PMOS and NMOS that mirror them into OUT |
-| tx_midrail | res_xhigh_po divider, 8 Mohm end to end, which holds OUT at VDD/2 |
+| tx_midrail | res_xhigh_po divider, 7.2 Mohm end to end, which holds OUT at VDD/2, and the start path, two res_high_po legs of about 10 kohm that a pfet and an nfet switch onto VDD and VSS while START is high |
 
 ## Pins
 
-| Pin | Direction | Function |
-|---|---|---|
-| VDD | supply | 1.8 V rail of the macro |
-| VSS | supply | ground |
-| IBIAS | input, current | 10 uA sourced into the pin from the chip's PMOS reference mirror, over up to 50 fF of wiring; the macro sinks it only while BIAS_EN is high and pulls the pin to VDD otherwise |
-| BIAS_EN | input | high enables the delay-line bias |
-| FIRE | input | the pulse is formed at its falling edge |
-| POL | input | high selects a positive pulse; must be stable from the rising edge of FIRE until HOLD rises |
-| HOLD | input | high clamps GP to VDD and GN to VSS between symbols |
-| CODE0, CODE1 | input, static | pulse width code, 1 (CODE0 high, CODE1 low) is nominal |
-| OUT | output | output drains at mid-rail, to the antenna through the coupling capacitor |
+The macro is drawn whole (layout/ustpulse_tx.py), 150.3 x 97.4 um, with its origin at the lower left corner of the outline. Magic writes its abstract view from the GDS (build/lef/ustpulse_tx.lef, `make layout`), with every pin on the outline and every other shape under an obstruction. There is one VSS, which also ties the substrate of every leaf.
 
-The logic inputs are full-swing CMOS levels. Each enters the macro through one or two small inverters, so the driving logic sees about one minimum gate. ustpulse_ctrl (doc/timing_control.md) drives FIRE, POL, BIAS_EN and HOLD from a 100 MHz clock.
+| Pin | Direction | Layer and place on the outline | Function |
+|---|---|---|---|
+| VDD | supply | met3, west edge, y 48.1 to 50.1 um | 1.8 V rail of the macro |
+| VSS | supply | met3, west edge, y 29.5 to 31.1 um | ground |
+| IBIAS | input, current | met4, north edge, x 30.2 um | 10 uA sourced into the pin from the chip's PMOS reference mirror, over up to 50 fF of wiring; the macro sinks it only while BIAS_EN is high and pulls the pin to VDD otherwise |
+| BIAS_EN | input | met4, north edge, x 23.7 um | high enables the delay-line bias |
+| FIRE | input | met4, north edge, x 16.9 um | the pulse is formed at its falling edge |
+| POL | input | met4, north edge, x 20.3 um | high selects a positive pulse; must be stable from the rising edge of FIRE until HOLD rises |
+| HOLD | input | met2, north edge, x 0.8 um | high clamps GP to VDD and GN to VSS between symbols |
+| CODE0, CODE1 | input, static | met4, north edge, x 27.1 and 28.6 um | pulse width code, 1 (CODE0 high, CODE1 low) is nominal |
+| START | input | met4, north edge, x 141.6 um | high switches the start path on, which charges the coupling capacitor to mid-rail after power-up; low in operation |
+| OUT | output | met3, south edge, x 75.4 to 78.4 um (3 um wide) | output drains at mid-rail, to the antenna through the coupling capacitor |
+
+Each logic pin is 0.4 um wide. The logic inputs are full-swing CMOS levels. Each enters the macro through one or two small inverters, so the driving logic sees about one minimum gate. ustpulse_ctrl (doc/timing_control.md) drives FIRE, POL, BIAS_EN, HOLD and START from a 100 MHz clock.
+
+![ustpulse_tx](plots/layout_ustpulse_tx.png)
 
 ## Operating conditions
 
@@ -198,7 +206,7 @@ The starting point is the Gaussian pulse generator and its complement in section
 
 | Change | Reason |
 |---|---|
-| One 1.8 V rail in place of +/-0.9 V. The output drains sit at VDD/2 on an 8 Mohm res_xhigh_po divider and reach the antenna through a 1 nF coupling capacitor, with a 100 nH shunt returning the antenna to ground. | The body-sensor chip has one rail. The divider must be at least 6 Mohm, and at 8 Mohm it draws about 225 nA at tt, most of the idle current. |
+| One 1.8 V rail in place of +/-0.9 V. The output drains sit at VDD/2 on a 7.2 Mohm res_xhigh_po divider and reach the antenna through a 1 nF coupling capacitor, with a 100 nH shunt returning the antenna to ground. | The body-sensor chip has one rail. The divider must be at least 6 Mohm. At 7.2 Mohm it is 6.1 Mohm at the kit's low resistor corner and draws about 250 nA at tt, most of the idle current. It was 8.2 Mohm until the macro was drawn whole, and the lower value settles the pair charge's offset 12% closer to mid-rail (doc/notes/macro-settled-offset-mismatch.md). |
 | Each shaper's switch is off between symbols. tx_shaper_p has an NMOS switch on PLS_P, which is low at idle, and tx_shaper_n a PMOS switch on PLS_NB, which the former inverts so that it is high at idle. | The published shaper conducts from VDD through its diode load whenever its input is low, which would be the idle state here. A PMOS switch on the active-high pulse would draw 0.3 to 1.8 mA at idle. |
 | The diode-connected loads moved from the shapers into tx_output. Each mirror is one array of equal fingers (6 um PMOS, 3 um NMOS) with the diode's finger pairs spread among the output pairs, their centroid at the array's centre, and a dummy at each end. | Each leaf is drawn and compared on its own, so a diode in a shaper leaf could not be interleaved with the device that mirrors it. |
 | GP is clamped to VDD and GN to VSS by small devices (1/0.15 um) that HOLD drives between symbols. | A clamp driven by the pulse itself cuts the pulse's falling tail short. Held by the timing control, the clamps only keep the gates off against leakage, and they release them 10 ns before the pulse. |
