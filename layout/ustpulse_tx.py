@@ -140,6 +140,8 @@ def place(library):
         stack(top, Box(target.x0, land_y - 0.3, target.x1, land_y + 0.3), "met3", "met4")
         x_from, x_to = riser.center[0], target.center[0]
         pulse_lengths.append(path(top, "met4", PULSE_WIRE, [(x_from, pulse_y), (x_to, pulse_y), (x_to, land_y)]))
+    if abs(pulse_lengths[0] - pulse_lengths[1]) > 0.1:
+        raise ValueError(f"pulse wires differ: {pulse_lengths[0]:.2f} and {pulse_lengths[1]:.2f} um")
 
     # supplies: a met3 VSS bus over the lower rails of the former and tx_midrail, a met2 VDD bus below it, met3 VDD
     # straps over their upper rails joined by a riser between them, and drops to the rails and straps of the

@@ -17,7 +17,7 @@ module ustpulse_model #(
     parameter real CHARGE_POS_PC = 1.034,
     parameter real CHARGE_NEG_PC = -1.027,
     parameter real VDD           = 1.8,
-    parameter real THEVENIN_MOHM = 2.04,
+    parameter real THEVENIN_MOHM = 1.79,
     parameter real COUPLING_NF   = 1.0,
     parameter real SAMPLE_PS     = 10.0
 ) (

@@ -55,8 +55,8 @@ Each logic pin is 0.4 um wide. The logic inputs are full-swing CMOS levels. Each
 | Temperature | 0 | 27 | 70 | C |
 | IBIAS while BIAS_EN is high | | 10 | | uA |
 | Symbol length | 50 | | | ns |
-| Pulse rate for a settled offset within 75 mV (balanced data, code 1, every one of the 20 mismatch samples at tt, sf_low and fs_low) | | | 1.02 | Mpulse/s |
-| Pulse rate for a settled offset within 75 mV at the pair charge's mean plus three standard deviations | | | 0.74 | Mpulse/s |
+| Pulse rate for a settled offset within 75 mV (balanced data, code 1, every one of the 20 mismatch samples at tt, sf_low and fs_low) | | | 1.10 | Mpulse/s |
+| Pulse rate for a settled offset within 75 mV at the pair charge's mean plus or minus three standard deviations | | | 0.77 | Mpulse/s |
 | Wiring on IBIAS | | 50 | | fF |
 | Coupling capacitor | | 1 | | nF |
 | Antenna | | 50 | | ohm |
@@ -66,43 +66,44 @@ One symbol is five cycles of 100 MHz. BIAS_EN and FIRE rise and HOLD falls at th
 
 ## Results
 
-Every figure in this table comes from the sign-off run of this revision, `signoff run signoff/ustpulse.toml` (run by `make test`), which ended with `SIGNOFF PASS ustpulse`. The four drawn leaves (tx_pulse_former, tx_shaper_p, tx_shaper_n, tx_output) are the netlists that Magic extracts from their layouts, with capacitance only. tx_midrail, the estimated wire loads between the leaves in ustpulse_tx and the kit buffers of the benches are schematics, so signoff prints every row as met "on the schematic". We call these figures extracted. The model rows compare the real-number model with the same extracted transistors. The width code is 1 unless stated.
+Every figure in this table comes from the sign-off run of this revision, `signoff run signoff/ustpulse.toml` (run by `make test`), which ended with `SIGNOFF PASS ustpulse`. The macro is drawn whole, and every bench simulates the netlist that Magic extracts from the layout of ustpulse_tx, with capacitance only, with the kit buffers of the benches extracted from the kit's layout. We call these figures extracted. The model rows compare the real-number model with the same extracted macro. The width code is 1 unless stated.
 
 | Row | Limit | tt | ss_cold | sf_low | fs_low | ff_hot | Unit |
 |---|---|---|---|---|---|---|---|
-| Main-lobe width, positive (width_pos) | 150 to 600 | 187.1 | 204.0 | 190.2 | 183.0 | 177.7 | ps |
-| Main-lobe width, negative (width_neg) | 150 to 600 | 199.6 | 194.8 | 183.5 | 199.8 | 200.6 | ps |
-| Peak into 50 ohm, positive (peak_pos) | at least 75 | 151.5 | 88.8 | 91.3 | 119.2 | 216.4 | mV |
-| Peak into 50 ohm, negative (peak_neg) | at least 75 | 150.5 | 92.0 | 93.1 | 114.2 | 212.3 | mV |
-| Gaussian fit, positive (fit_pos) | at least 0.85 | 0.985 | 0.982 | 0.978 | 0.984 | 0.986 | |
-| Gaussian fit, negative (fit_neg) | at least 0.85 | 0.989 | 0.989 | 0.987 | 0.988 | 0.988 | |
-| Balance (peak_balance) | at most 20 | 0.7 | 3.6 | 1.9 | 4.4 | 1.9 | % |
-| Balance, OUT 0.15 V above mid-rail | at most 20 | 5.4 | 10.1 | 8.8 | 2.2 | 4.2 | % |
-| Balance, OUT 0.15 V below mid-rail | at most 20 | 6.8 | 2.7 | 4.7 | 11.3 | 8.3 | % |
-| Least peak, OUT 0.15 V above or below mid-rail | at least 75 | 145.3 | 85.0 | 87.1 | 111.5 | 207.2 | mV |
-| Tail charge after the pulse, positive / negative (project rows) | at most 0.02 | 0.000 / 0.001 | 0.010 / 0.005 | 0.006 / 0.000 | 0.002 / 0.001 | 0.001 / 0.002 | pC |
-| Settled offset at 1 Mpulse/s (project row) | at most 75 | 21.1 | 11.0 | 8.9 | 11.7 | 49.8 | mV |
-| Idle current, clock stopped (idle_current) | at most 500 | 220.8 | 161.1 | 198.7 | 198.9 | 323.5 | nA |
-| Idle current after a burst | at most 500 | 221.4 | 161.9 | 199.5 | 199.6 | 325.0 | nA |
+| Main-lobe width, positive (width_pos) | 150 to 600 | 187.9 | 205.1 | 191.2 | 183.5 | 177.8 | ps |
+| Main-lobe width, negative (width_neg) | 150 to 600 | 202.2 | 200.8 | 185.9 | 206.0 | 202.3 | ps |
+| Peak into 50 ohm, positive (peak_pos) | at least 75 | 151.6 | 88.6 | 91.4 | 120.2 | 217.4 | mV |
+| Peak into 50 ohm, negative (peak_neg) | at least 75 | 149.9 | 92.3 | 96.5 | 113.9 | 212.1 | mV |
+| Gaussian fit, positive (fit_pos) | at least 0.85 | 0.984 | 0.981 | 0.978 | 0.984 | 0.985 | |
+| Gaussian fit, negative (fit_neg) | at least 0.85 | 0.989 | 0.989 | 0.988 | 0.988 | 0.988 | |
+| Balance (peak_balance) | at most 20 | 1.1 | 4.2 | 5.6 | 5.5 | 2.5 | % |
+| Balance, OUT 0.15 V above mid-rail | at most 20 | 4.9 | 12.6 | 11.1 | 1.4 | 3.6 | % |
+| Balance, OUT 0.15 V below mid-rail | at most 20 | 7.3 | 1.7 | 1.2 | 12.5 | 8.9 | % |
+| Least peak, OUT 0.15 V above or below mid-rail | at least 75 | 145.4 | 84.8 | 87.1 | 111.2 | 207.3 | mV |
+| Tail charge after the pulse, positive / negative (project rows) | at most 0.02 | 0.000 / 0.001 | 0.011 / 0.006 | 0.006 / 0.000 | 0.002 / 0.001 | 0.001 / 0.001 | pC |
+| Settled offset at 1 Mpulse/s (project row) | at most 75 | 14.1 | 2.4 | 4.2 | 6.4 | 42.6 | mV |
+| Idle current, clock stopped (idle_current) | at most 500 | 251.8 | 183.7 | 226.6 | 226.8 | 367.9 | nA |
+| Idle current after a burst | at most 500 | 252.4 | 184.6 | 227.4 | 227.5 | 369.3 | nA |
 | Link, 32-bit pattern at 20 Msymbol/s (tx_pattern) | at least 32 | 32 | 32 | 32 | 32 | 32 | bits |
-| Energy, positive pulse (energy_pos) | at most 4 | 3.14 | | | | | pJ |
-| Energy, negative pulse (energy_neg) | at most 4 | 2.94 | | | | | pJ |
-| Average power at 1 Mpulse/s (average_power) | at most 5 | 3.45 | | | | | uW |
-| Stretch: energy per pulse | at most 2 | 3.14 | | | | | pJ, missed |
-| Model against transistors, width (model_width) | at most 10 | 0.71 | 0.80 | 0.44 | 0.69 | 0.43 | % |
-| Model against transistors, peak (model_peak) | at most 15 | 0.10 | 0.11 | 1.06 | 0.11 | 0.28 | % |
-| Stretch: -10 dB bandwidth of the model's pulse train | at least 1.5 | 2.85 | 2.63 | 2.77 | 2.71 | 2.85 | GHz |
+| Start time after a 10 us supply ramp (project row) | at most 100 | 14.8 | 16.9 | 15.4 | 14.8 | 12.8 | us |
+| Antenna excursion over the ramp and the start (project row) | below 37.5 | 8.0 | 6.3 | 7.1 | 6.9 | 10.1 | mV |
+| Energy, positive pulse (energy_pos) | at most 4 | 3.18 | | | | | pJ |
+| Energy, negative pulse (energy_neg) | at most 4 | 2.98 | | | | | pJ |
+| Average power at 1 Mpulse/s (average_power) | at most 5 | 3.54 | | | | | uW |
+| Model against transistors, width (model_width) | at most 10 | 0.38 | 0.98 | 0.74 | 0.72 | 0.41 | % |
+| Model against transistors, peak (model_peak) | at most 15 | 0.19 | 0.64 | 0.39 | 0.09 | 0.10 | % |
+| Stretch: -10 dB bandwidth of the model's pulse train | at least 1.5 | 2.87 | 2.63 | 2.71 | 2.71 | 2.91 | GHz |
 
-The widths with OUT held 0.15 V off mid-rail stay within 2 ps of the mid-rail figures, and their fits within 0.002. The tail charge is the charge through the coupling capacitor from 2 ns after the pulse's peak to the HOLD edge. Each shaper's self-timed release keeps it within 0.011 pC, where the revision without the release left 0.138 pC (positive) and 0.097 pC (negative) at tt. The energy rows run at tt alone. Idle current is the VDD pin plus the IBIAS pin, plus the temperature term of the divider that ngspice leaves out of res_xhigh_po (1.1 nA at tt).
+The widths with OUT held 0.15 V off mid-rail stay within 2 ps of the mid-rail figures, and their fits within 0.002. The tail charge is the charge through the coupling capacitor from 2 ns after the pulse's peak to the HOLD edge. Each shaper's self-timed release keeps it within 0.011 pC, where the revision without the release left 0.138 pC (positive) and 0.097 pC (negative) at tt. The energy rows run at tt alone. Idle current is the VDD pin plus the IBIAS pin, plus the temperature term of the divider that ngspice leaves out of res_xhigh_po (1.2 nA at tt), with START low, so the start path's leakage is included.
 
 Under device mismatch (20 fixed-seed samples, the same run) every sample meets its row:
 
 | Row | Limit | Range over the samples | Unit |
 |---|---|---|---|
-| Width, positive / negative, tt | 150 to 600 | 160.0 to 212.0 / 176.3 to 230.3 | ps |
-| Peak, positive / negative, tt | at least 75 | 149.2 to 154.5 / 143.4 to 154.0 | mV |
-| Balance, tt / sf_low / fs_low | at most 20 | 0.0 to 4.1 / 0.1 to 8.1 / 2.0 to 9.0 | % |
-| Settled offset at 1 Mpulse/s, tt / sf_low / fs_low (project rows) | at most 75 | 2.5 to 56.2 / 2.7 to 73.7 / 3.0 to 62.5 | mV |
+| Width, positive / negative, tt | 150 to 600 | 166.7 to 203.9 / 183.6 to 224.8 | ps |
+| Peak, positive / negative, tt | at least 75 | 149.8 to 154.9 / 145.9 to 155.1 | mV |
+| Balance, tt / sf_low / fs_low | at most 20 | 0.0 to 5.3 / 0.2 to 10.4 / 1.8 to 10.8 | % |
+| Settled offset at 1 Mpulse/s, tt / sf_low / fs_low (project rows) | at most 75 | 0.8 to 68.2 / 5.6 to 54.0 / 0.5 to 55.0 | mV |
 
 ![Pulse at each corner](plots/pulse_corners.png)
 
@@ -112,34 +113,35 @@ The code switches starve legs of the delay line's middle stage in and out. Fewer
 
 | Code | CODE1 | CODE0 | Leg fingers on | Width over the corners, positive (ps) | Width over the corners, negative (ps) | Least peak (mV) |
 |---|---|---|---|---|---|---|
-| 0 | low | low | 4 | 153.1 to 176.0 | 165.1 to 177.4 | 83.2 (ss_cold, negative) |
-| 1 | low | high | 3 | 177.7 to 204.0 | 183.5 to 200.6 | 88.8 (ss_cold, positive) |
-| 2 | high | low | 2 | 221.2 to 269.6 | 231.4 to 251.5 | 90.0 (ss_cold, positive) |
-| 3 | high | high | 1 | 350.2 to 451.4 | 373.4 to 435.4 | 87.6 (ss_cold, positive) |
+| 0 | low | low | 4 | 153.6 to 174.8 | 169.7 to 180.8 | 85.8 (ss_cold, positive) |
+| 1 | low | high | 3 | 177.8 to 205.1 | 185.9 to 206.0 | 88.6 (ss_cold, positive) |
+| 2 | high | low | 2 | 225.3 to 271.4 | 237.3 to 260.0 | 89.9 (ss_cold, positive) |
+| 3 | high | high | 1 | 359.8 to 459.0 | 374.0 to 443.4 | 87.7 (ss_cold, positive) |
 
-Codes 0, 2 and 3 are held by the project rows code_width_pos, code_width_neg, code_peak_pos and code_peak_neg at every corner (pulse bench, extracted leaves, the run above). The widest and narrowest figures are 451.4 ps (code 3, ss_cold, positive) and 153.1 ps (code 0, ff_hot, positive), and the least peak is 83.2 mV (code 0, ss_cold, negative).
+Codes 0, 2 and 3 are held by the project rows code_width_pos, code_width_neg, code_peak_pos and code_peak_neg at every corner (pulse bench, extracted macro, the run above). The widest and narrowest figures are 459.0 ps (code 3, ss_cold, positive) and 153.6 ps (code 0, ff_hot, positive), and the least peak is 85.8 mV (code 0, ss_cold, positive).
 
 The width must grow with every code step at every corner and for both polarities. signoff judges each row at each code on its own and cannot compare one code with another, so `make plots` makes this check (tools/plots.py reads the rows from values.csv and fails when a step does not widen the pulse). On the run above it prints that both widths grow with every step at all five corners.
 
-The other pulse figures at codes 0, 2 and 3 are printed by the same run but held by no row. The fits stay at 0.970 or more. The balance reaches 9.4% at code 2 (ss_cold) and 10.9% at code 3 (sf_low), against 4.4% at code 1. The settled offset reaches 64.7 mV at code 2 and 91.3 mV at code 3 (both ff_hot), so at code 3 the highest sustained rate for balanced data is about 0.8 Mpulse/s at that corner. The tail charge after the positive pulse reaches 0.021 pC at code 3 (ss_cold), just over the 0.02 pC that the tail rows hold at code 1, because the wider pulse leaves GP further from VDD when the release's window closes.
+The other pulse figures at codes 0, 2 and 3 are printed by the same run but held by no row. The fits stay at 0.970 or more. The balance reaches 9.9% at code 2 (ss_cold) and 10.4% at code 3 (sf_low), against 5.6% at code 1. The settled offset reaches 33.9 mV at code 2 (ff_hot) and 45.6 mV at code 3 (ss_cold), within 75 mV at 1 Mpulse/s. The tail charge after the positive pulse reaches 0.022 pC at code 3 (ss_cold), just over the 0.02 pC that the tail rows hold at code 1, because the wider pulse leaves GP further from VDD when the release's window closes.
 
 ![Width and peak against the width code](plots/width_code.png)
 
 ## Energy by block
 
-The energy bench carries a second copy of the macro wired leaf by leaf, with one supply sense for each leaf (energy run at tt, extracted leaves). The output stage is given less VDD dQ/2 for the charge that the pulse leaves in the coupling capacitor, which the divider returns later, so each column sums to the pulse energy. The two copies agree within 1e-8 % (energy_split_difference).
+The energy bench carries a second copy of the macro wired leaf by leaf, with one supply sense for each leaf (energy run at tt, each leaf extracted on its own). The output stage is given less VDD dQ/2 for the charge that the pulse leaves in the coupling capacitor, which the divider returns later. The copy's wiring between the leaves is the estimate that the schematic top level carried before the macro was drawn, so its sum falls 1.0% (positive) and 1.7% (negative) short of the macro's energy at its pins (energy_split_difference, at most 2%). The difference is the drawn top level's wiring: the pulse and gate wires and the logic inputs' met4 over the former.
 
 | Block | Positive pulse (pJ) | Negative pulse (pJ) |
 |---|---|---|
 | tx_pulse_former | 0.91 | 1.12 |
 | IBIAS (gated bias and its 50 fF of wiring, VDD times the charge into the pin) | 0.41 | 0.41 |
 | tx_shaper_p | 0.54 | 0.04 |
-| tx_shaper_n | 0.03 | 0.62 |
-| tx_output, less VDD dQ/2 | 1.26 | 0.76 |
+| tx_shaper_n | 0.03 | 0.61 |
+| tx_output, less VDD dQ/2 | 1.25 | 0.76 |
 | tx_midrail | 0.00 | 0.00 |
-| Total | 3.14 | 2.94 |
+| Sum by block | 3.15 | 2.93 |
+| Macro at its pins (energy_pos, energy_neg) | 3.18 | 2.98 |
 
-The positive pulse moves +0.818 pC into the coupling capacitor and the negative one -0.839 pC, so the correction is 0.74 and 0.75 pJ, subtracted from the positive pulse and added to the negative one. Each shaper's share holds its release, which recharges the gate node that the mirror diode used to recharge through the output stage, and the former's share holds its NOR3 gates and first driver stages at twice the size that speed needs, for matching.
+The positive pulse moves +0.823 pC into the coupling capacitor and the negative one -0.848 pC, so the correction is 0.74 and 0.76 pJ, subtracted from the positive pulse and added to the negative one. Each shaper's share holds its release, which recharges the gate node that the mirror diode used to recharge through the output stage, and the former's share holds its NOR3 gates and first driver stages at twice the size that speed needs, for matching.
 
 ![Energy by block](plots/energy_blocks.png)
 
@@ -149,50 +151,74 @@ The stretch rows ask for 2 pJ per pulse. The former and the gated bias alone tak
 
 OUT is held at mid-rail only by the divider, whose Thevenin resistance works against the 1 nF coupling capacitor. Each pulse moves about 0.55 to 1.13 pC through the capacitor, depending on the corner, and the divider returns it over milliseconds. The figures below are calculated from the pulse run's printed charges (charge_pos_pc, charge_neg_pc) and Thevenin resistance (divider_thevenin_mohm). The milliseconds involved are beyond any transistor run, so none of them is simulated as such.
 
-| Corner | Thevenin resistance (Mohm) | Time constant (ms) | OUT within 5% of VDD/2 after power-up (ms) | Pulse charge +/- (pC) | Pair charge (pC) | Settled offset at 1 Mpulse/s (mV) | Highest rate (Mpulse/s) | Running imbalance at 1 Mpulse/s (%) |
+| Corner | Thevenin resistance (Mohm) | Time constant (ms) | OUT within 5% of VDD/2 through the divider alone (ms) | Pulse charge +/- (pC) | Pair charge (pC) | Settled offset at 1 Mpulse/s (mV) | Highest rate (Mpulse/s) | Running imbalance at 1 Mpulse/s (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.04 | 2.04 | 6.1 | 0.818 / -0.839 | -0.021 | 21.1 | 3.56 | 7.6 |
-| ss_cold | 2.52 | 2.52 | 7.5 | 0.570 / -0.561 | +0.009 | 11.0 | 6.80 | 9.8 |
-| sf_low | 2.04 | 2.04 | 6.1 | 0.554 / -0.545 | +0.009 | 8.9 | 8.46 | 12.6 |
-| fs_low | 2.04 | 2.04 | 6.1 | 0.680 / -0.668 | +0.011 | 11.7 | 6.39 | 10.1 |
-| ff_hot | 1.57 | 1.57 | 4.7 | 1.070 / -1.134 | -0.064 | 49.8 | 1.51 | 5.8 |
+| tt | 1.79 | 1.79 | 5.4 | 0.825 / -0.841 | -0.016 | 14.1 | 5.3 | 9.1 |
+| ss_cold | 2.21 | 2.21 | 6.6 | 0.574 / -0.572 | +0.002 | 2.4 | 20 or more | 11.7 |
+| sf_low | 1.79 | 1.79 | 5.4 | 0.557 / -0.562 | -0.005 | 4.2 | 18.1 | 14.6 |
+| fs_low | 1.79 | 1.79 | 5.4 | 0.686 / -0.679 | +0.007 | 6.4 | 11.8 | 11.8 |
+| ff_hot | 1.38 | 1.38 | 4.1 | 1.076 / -1.138 | -0.062 | 42.6 | 1.8 | 7.0 |
 
-Settling after power-up. At power-up the coupling capacitor is empty, so OUT starts near 0 V and rises to VDD/2 with the divider's time constant. It is within 5% of VDD/2 after three time constants, 7.5 ms at the worst corner (ss_cold). The macro should not send before then.
+Settling after power-up. At power-up the coupling capacitor is empty, so OUT starts near 0 V. Through the divider alone it would rise to VDD/2 with the divider's time constant and be within 5% after three of them, 6.6 ms at the worst corner (ss_cold). The start path takes it there in 12.8 to 16.9 us instead (Power-up, below), and the control raises START for 41 us after each reset.
 
-Settled offset. With alternating data each pair of pulses leaves a small net charge, and OUT settles where the divider returns it: the pair charge times 0.5 MHz times the Thevenin resistance at 1 Mpulse/s. This is the project row settled_offset, held to 75 mV. The offset grows with the rate, so the highest sustained rate at which it stays within 75 mV is 1.51 Mpulse/s (ff_hot, pulse run, highest_rate_mpps). Under mismatch the worst of the 20 samples at each of tt, sf_low and fs_low settles at 73.7 mV at 1 Mpulse/s (sf_low), which lowers the highest rate for every sampled die to 1.02 Mpulse/s.
+Settled offset. With alternating data each pair of pulses leaves a small net charge, and OUT settles where the divider returns it: the pair charge times 0.5 MHz times the Thevenin resistance at 1 Mpulse/s. This is the project row settled_offset, held to 75 mV. The offset grows with the rate, so the highest sustained rate at which it stays within 75 mV is 1.76 Mpulse/s (ff_hot, pulse run, highest_rate_mpps). Under mismatch the worst of the 20 samples at each of tt, sf_low and fs_low settles at 68.2 mV at 1 Mpulse/s (tt), which lowers the highest rate for every sampled die to 1.10 Mpulse/s.
 
-The pair charge over those samples has a mean of -13.7, +12.9 and +17.4 fC and a standard deviation of 26.5, 29.0 and 25.1 fC at tt, sf_low and fs_low. For the mean plus three standard deviations the highest rate falls to 0.79, 0.74 and 0.79 Mpulse/s. A system that must hold the offset on three-sigma dice should therefore keep the sustained rate of balanced data at or below 0.74 Mpulse/s. The stretch row settled_offset_3sigma asks for 1 Mpulse/s and is missed (101.8 mV at sf_low). The pulse former's two NOR3 gates and drivers carry most of the spread (doc/notes/pair-charge-variance-split.md). The output stage's own drain conductance pulls OUT back somewhat and is left out of these figures.
+The pair charge over those samples has a mean of -20.6, -2.8 and +9.5 fC and a standard deviation of 29.4, 30.6 and 28.3 fC at tt, sf_low and fs_low. For the mean plus or minus three standard deviations the highest rate falls to 0.77, 0.89 and 0.89 Mpulse/s. A system that must hold the offset on three-sigma dice should therefore keep the sustained rate of balanced data at or below 0.77 Mpulse/s. The stretch row settled_offset_3sigma asks for 1 Mpulse/s and is missed (-97.4 mV at tt). The pulse former's two NOR3 gates and drivers and the two mirrors carry most of the spread (doc/notes/pair-charge-variance-split.md). The 20 samples are drawn afresh whenever the layout changes the order of the extracted devices, so the worst sample moves with each layout revision while the spread stays near 30 fC (doc/notes/macro-settled-offset-mismatch.md). The output stage's own drain conductance pulls OUT back somewhat and is left out of these figures.
 
-Running imbalance. When the data carries more pulses of one polarity, the net charge moves OUT by the imbalance d = (n+ - n-)/(n+ + n-), averaged over about one time constant, times the pulse rate, the mean pulse charge and the Thevenin resistance. At 1 Mpulse/s that is 1.1 to 1.7 V per unit of d. The offset rows show that the peak and balance rows hold with OUT 0.15 V off mid-rail in either direction. Taking the settled offset of each corner out of those 0.15 V, the data may run 5.8% unbalanced at 1 Mpulse/s (58 more pulses of one polarity per 1000, ff_hot), and proportionally more at lower rates. The random wander of OUT under random data must fit in the same margin. It is not simulated here.
+Running imbalance. When the data carries more pulses of one polarity, the net charge moves OUT by the imbalance d = (n+ - n-)/(n+ + n-), averaged over about one time constant, times the pulse rate, the mean pulse charge and the Thevenin resistance. At 1 Mpulse/s that is 1.0 to 1.5 V per unit of d. The offset rows show that the peak and balance rows hold with OUT 0.15 V off mid-rail in either direction. Taking the settled offset of each corner out of those 0.15 V, the data may run 7.0% unbalanced at 1 Mpulse/s (70 more pulses of one polarity per 1000, ff_hot), and proportionally more at lower rates. The random wander of OUT under random data must fit in the same margin. It is not simulated here.
 
 ## Real-number model
 
 rtl/ustpulse_model.sv models ustpulse_tx for system and logic simulation in Icarus. On each falling FIRE with BIAS_EN high and HOLD low it puts one sampled Gaussian on ANT, of the width, peak and delay of the polarity that POL selects, and moves that polarity's charge into the 1 nF coupling capacitor, which the divider's Thevenin resistance discharges. OUT therefore wanders with the data as it does on the chip. The width code is not modelled, and the numbers are those of code 1. doc/model.md gives its equations and parameters.
 
-The model bench fits the model at each corner from one positive and one negative symbol of the extracted transistors, then runs the model and the transistors on the same eight symbols (bits 11000110, with same-polarity neighbours). The worst pulse of the eight differs from the transistors by 0.80% in width and 1.06% in peak, against 10% and 15% (sign-off run, model rows in the table above). The model's planted fault leaves the release and clamp straps of both gate nodes off in the shared shaper plan, so each gate node creeps back on its diode alone between symbols and starts its next pulse from where the last one left it. The single-pulse fit cannot see this, and the eight symbols miss by 12.5 to 28.1% in width at every corner, so the fault is caught.
+The model bench fits the model at each corner from one positive and one negative symbol of the extracted transistors, then runs the model and the transistors on the same eight symbols (bits 11000110, with same-polarity neighbours). The worst pulse of the eight differs from the transistors by 0.98% in width and 0.64% in peak, against 10% and 15% (sign-off run, whole macro extracted, model rows in the table above). The model's planted fault leaves the release and clamp straps of both gate nodes off in the shared shaper plan, so each gate node creeps back on its diode alone between symbols and starts its next pulse from where the last one left it. The single-pulse fit cannot see this, and the eight symbols miss by 11.8 to 27.8% in width at every corner, so the fault is caught.
 
-The spectrum of 1000 model pulses of random polarity falls by 10 dB at 2.63 GHz (ss_cold) to 2.85 GHz (ff_hot), above the 1.5 GHz stretch row.
+The spectrum of 1000 model pulses of random polarity falls by 10 dB at 2.63 GHz (ss_cold) to 2.91 GHz (ff_hot), above the 1.5 GHz stretch row.
 
 ![Pulse-train spectrum of the model](plots/spectrum.png)
 
 ## Timing control
 
-ustpulse_ctrl (doc/timing_control.md) runs from the chip's digital supply at 100 MHz. Its self-checking bench drives it into the real-number model in Icarus with bits from a fixed seed, with gaps in bit_valid, back-to-back bits, resets inside a symbol and the clock stopped and restarted while busy is low. It checks one pulse of the right polarity for every accepted bit, and BIAS_EN low and HOLD high whenever busy is low. It found no failure over 333 accepted bits, and the reset test found no unknown output. Its planted fault restores HOLD a cycle early and gives 651 failures.
+ustpulse_ctrl (doc/timing_control.md) runs from the chip's digital supply at 100 MHz. Its self-checking bench drives it into the real-number model in Icarus with bits from a fixed seed, with gaps in bit_valid, back-to-back bits, resets inside a symbol and the clock stopped and restarted while busy is low. It checks one pulse of the right polarity for every accepted bit, BIAS_EN low and HOLD high whenever busy is low, and start low in reset and high for exactly 4096 cycles from the first edge after it, with nothing fired meanwhile. It found no failure over 333 accepted bits and 18 starts, and the reset test found no unknown output. Its planted fault restores HOLD a cycle early and gives 651 failures.
 
-The stock OpenROAD flow places and routes it on sky130hd with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries and a 5% derate. The routed block has no violation, and its worst slack is 0.981 ns at the slow corner and 0.304 ns at the fast corner (both hold).
+The stock OpenROAD flow places and routes it on sky130hd with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries and a 5% derate. The routed block has no violation, and its worst slack is 0.929 ns at the slow corner and 0.285 ns at the fast corner (both hold).
 
 | | Energy | Basis |
 |---|---|---|
-| Macro, positive pulse | 3.14 pJ | energy bench at tt, extracted leaves |
-| Macro, negative pulse | 2.94 pJ | energy bench at tt, extracted leaves |
-| Timing control, per symbol | 5.84 pJ | the flow's power report at the typical corner, 116.7 uW at 100 MHz for 50 ns |
-| Kit buffers on the logic pins, per symbol | 0.117 to 0.127 pJ | energy bench at tt, the six sky130_fd_sc_hd__buf_2 on a supply of their own (buffer_energy_pos_pj, buffer_energy_neg_pj) |
+| Macro, positive pulse | 3.18 pJ | energy bench at tt, whole macro extracted |
+| Macro, negative pulse | 2.98 pJ | energy bench at tt, whole macro extracted |
+| Timing control, per symbol | 9.49 pJ | the flow's power report at the typical corner, 189.9 uW at 100 MHz for 50 ns |
+| Kit buffers on the logic pins, per symbol | 0.254 to 0.259 pJ | energy bench at tt, the seven sky130_fd_sc_hd__buf_2 (START's among them), extracted, on a supply of their own (buffer_energy_pos_pj, buffer_energy_neg_pj) |
 
-The control's figure assumes back-to-back symbols with random bits, the busiest case, and it is not part of the macro's energy rows. The clock tree takes 40.5 uW of the 116.7 uW. With the clock stopped between symbols the control draws only its leakage.
+The control's figure assumes back-to-back symbols with random bits, the busiest case, and it is not part of the macro's energy rows. The flip-flops take 105.0 uW of the 189.9 uW and the clock tree 58.0 uW. It was 5.84 pJ before the start was added: the 14 start registers never change after the start, but their clock pins are driven on every edge (doc/notes/ctrl-start-counter.md). The kit buffers' share doubled when the macro was drawn, because each logic input now reaches the former over about 60 um of met4. With the clock stopped between symbols the control draws only its leakage.
 
-## Stability and start-up
+## Power-up
 
-The macro has no feedback amplifier and no self-biased block, so no loop stability or start-up row applies. Every node of the pulse path is driven to a rail between symbols, and the only bias, the delay-line current from IBIAS, is switched on for 20 ns around each symbol. Every bench of the macro gates the bias the way the timing control does, so each of them shows the bias waking once per symbol.
+After power-up OUT must reach mid-rail before the first symbol, and through the divider alone that takes 6 to 7.5 ms, during which the pulses miss (with OUT at 0.35 V the balance is 41% at tt). tx_midrail therefore has a start path. While START is high, a pfet switches a leg of about 9 kohm (res_high_po w 1.41 l 40) from VDD onto OUT, and an nfet switches its twin from OUT to VSS, so OUT is charged to VDD/2 with a time constant near 5 us. With START low both switches are off, and the path adds only the leakage of the switches at L 0.25 um and of its inverter to the idle current.
+
+The timing control holds start low while reset is held, raises it at the first clock edge after the reset and keeps it high for START_CYCLES cycles (4096, 41 us at 100 MHz), with busy high and bit_ready low and nothing fired, so a system that stops the clock only while busy is low cannot stop it before OUT has arrived. start stays low in reset because a macro held in reset would otherwise draw about 90 uA through the legs.
+
+| Step | Time |
+|---|---|
+| VDD, the logic supply and the reference ramp from 0 | 0 to 10 us |
+| reset released, start rises at the next clock edge | 10.01 us |
+| OUT within 5% of VDD/2 | 12.8 to 16.9 us after the ramp |
+| start falls, busy falls, bit_ready rises | 4096 cycles later, 51 us |
+
+The power-up bench (benches/power_up.sp) runs this sequence on the whole extracted macro at every corner, with every node starting at 0 V and START from a source shaped as the control's output, and fires nothing. The figures come from `signoff sim signoff/ustpulse.toml power_up` on this revision (extracted macro).
+
+| Figure | Row | tt | ss_cold | sf_low | fs_low | ff_hot |
+|---|---|---|---|---|---|---|
+| OUT within 5% of VDD/2 after the ramp (us) | at most 100 | 14.8 | 16.9 | 15.4 | 14.8 | 12.8 |
+| largest excursion at the antenna over the ramp and the start (mV) | below 37.5 | 8.0 | 6.3 | 7.1 | 6.9 | 10.1 |
+| charge drawn from VDD while START is high (nC) | | 4.22 | 3.44 | 3.77 | 3.78 | 5.20 |
+| energy of one start (nJ) | | 7.6 | 5.6 | 6.1 | 6.1 | 10.3 |
+
+The largest excursion comes at the START edge, when about 180 uA steps into the 50 ohm. Only about 0.9 nC of the start's charge goes into the coupling capacitor. The rest is the current through both legs in series for the whole 41 us, although OUT has arrived after about 15 us, so one start costs about four times the 1 nC of the plan. It is spent once per power-up. With START low the start path draws 0.012 nA at ff_hot beyond the divider's own current (tx_midrail's leakage bench, extracted, against a row of 5 nA), and the idle rows hold START low with that leakage included.
+
+## Stability
+
+The macro has no feedback amplifier and no self-biased block, so no loop stability row applies. Every node of the pulse path is driven to a rail between symbols, and the only bias, the delay-line current from IBIAS, is switched on for 20 ns around each symbol. Every bench of the macro gates the bias the way the timing control does, so each of them shows the bias waking once per symbol.
 
 In the pulse bench the IBIAS line, with its 50 fF of wiring, sits at VDD while BIAS_EN is low. When BIAS_EN rises the diode's footer closes and the line falls to its operating point (1.05 V at tt, 1.00 to 1.10 V over the corners). With the wiring it stays within 5 mV of its level at the FIRE edge from 7.4 to 7.9 ns after the BIAS_EN edge, at every corner and for both symbols, so the width is set on a line that has settled about 2 ns before FIRE falls. Every simulated pulse includes the wiring and this wake. When BIAS_EN falls the footer opens and the weak pull-up lifts the line and its wiring back to VDD within the symbol (to 0.1 V of VDD in 5.7 ns at tt), and that recharge is part of the energy rows.
 
@@ -230,11 +256,11 @@ The rest came while closing the corners and drawing the core:
 
 ## What was run and what was not
 
-Run on this revision, with the leaves extracted: `make test`, which runs the measurement code's tests and `signoff run` on signoff/ustpulse.toml and on the four leaf configurations (DRC, LVS, extraction and each leaf's own rows). In signoff/ustpulse.toml that is the link bench and the pulse bench at the five corners, the pulse bench at codes 0, 2 and 3 and over 20 mismatch samples at tt, sf_low and fs_low, the two offset benches, the energy bench at tt, the idle and idle_burst benches, the model bench at the five corners, the logic bench, the stock flow, and the four planted faults. `make crossings` ran the pulse and idle benches and every leaf's own bench at the crossings in doc/crossings.md, at code 1. `make variance` ran the split of the pair charge's spread by device group at tt. `make plots` drew the figures from the sign-off run. The crossings were not run under mismatch, and the mismatch samples were not run at ss_cold and ff_hot for the rows.
+Run on this revision, with the macro extracted whole: `make test`, which runs the measurement code's tests and `signoff run` on signoff/ustpulse.toml and on the configurations of the five drawn leaves and of ustpulse_tx (DRC, LVS, extraction, each block's own rows, and for ustpulse_tx the LEF check and its planted layout fault). In signoff/ustpulse.toml that is the link bench and the pulse bench at the five corners, the pulse bench at codes 0, 2 and 3 and over 20 mismatch samples at tt, sf_low and fs_low, the two offset benches, the energy bench at tt, the idle and idle_burst benches, the power-up bench at the five corners, the model bench at the five corners, the logic bench, the stock flow, and the four planted faults. `make crossings` ran the pulse and idle benches and every leaf's own bench at the crossings in doc/crossings.md, at code 1. `make plots` drew the figures from the sign-off run. The crossings were not run under mismatch, and the mismatch samples were not run at ss_cold and ff_hot for the rows. `make variance` was not run again on the drawn macro, so the split by device group in doc/notes/pair-charge-variance-split.md is that of the leaves under a schematic top level.
 
 Not run:
 
 - The width codes at the crossings, and mismatch and the offset benches at codes 0, 2 and 3.
+- The power-up bench at the crossings and under mismatch, and a power-up with the reset released before the supply has settled.
 - The random wander of OUT under random data, and any transistor run over the milliseconds of the divider's time constant. The model carries the divider's RC for that.
-- Extraction of tx_midrail and of the wiring between the leaves, which are not drawn.
-- Noise, ESD and antenna rules.
+- Wire resistance of the macro's top level (signoff extracts capacitance only), noise, ESD and antenna rules.

@@ -40,13 +40,13 @@ Every parameter has a plusarg of the same name in lower case (`+width_pos_ps=210
 | DELAY_POS_PS, DELAY_NEG_PS | 1150, 1208 | ps | peak after the start of FIRE's falling edge |
 | CHARGE_POS_PC, CHARGE_NEG_PC | 1.034, -1.027 | pC | signed charge that one pulse moves into the coupling capacitor |
 | VDD | 1.8 | V | supply, OUT rests at half of it |
-| THEVENIN_MOHM | 2.04 | Mohm | divider's Thevenin resistance at OUT |
+| THEVENIN_MOHM | 1.79 | Mohm | divider's Thevenin resistance at OUT (7.2 Mohm end to end) |
 | COUPLING_NF | 1.0 | nF | coupling capacitor |
 | SAMPLE_PS | 10 | ps | sample step of ANT |
 
 ## Model bench
 
-The command bench `model` (`measure/model.py`) runs at every corner on the extracted leaves, in the run folder that signoff gives it. It writes its own ngspice decks around `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, with the bench network, the kit buffers and the reference mirror of the pulse bench.
+The command bench `model` (`measure/model.py`) runs at every corner on the whole extracted macro, in the run folder that signoff gives it. Its `cell` list names ustpulse_tx, so `$SIGNOFF_NETLIST` carries the macro's extraction, and the decks include no schematic of it. It writes its own ngspice decks around `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, with the bench network, the kit buffers and the reference mirror of the pulse bench.
 
 1. `single.sp` sends one positive and one negative symbol (benches/pulse_symbols.inc) with the replica divider. The fit takes the width and peak as the pulse bench measures them, the delay from the start of FIRE's fall to the peak, and the charge as the coupling capacitance times the step of OUT less ANT over the pulse's slot. The Thevenin resistance comes from the replica divider with the kit's temperature term, as in the pulse bench.
 2. The fit goes to `fit.txt` as plusargs.
@@ -65,23 +65,23 @@ PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/ustpulse.toml model --corner 
 
 ## Results
 
-The figures come from the sign-off run of this revision, `signoff run signoff/ustpulse.toml` (run by `make test`), on the extracted leaves with tx_midrail as schematic. `signoff sim` of the model bench alone at tt and ss_cold gives the same.
+The figures come from the sign-off run of this revision, `signoff run signoff/ustpulse.toml` (run by `make test`), on the whole extracted macro. `signoff sim` of the model bench alone at tt gives the same.
 
 | Figure | tt | ss_cold | sf_low | fs_low | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| width_error_pct | 0.71 | 0.80 | 0.44 | 0.69 | 0.43 | at most 10 |
-| peak_error_pct | 0.10 | 0.11 | 1.06 | 0.11 | 0.28 | at most 15 |
-| bandwidth_10db_ghz | 2.85 | 2.63 | 2.77 | 2.71 | 2.85 | at least 1.5 (stretch) |
+| width_error_pct | 0.38 | 0.98 | 0.74 | 0.72 | 0.41 | at most 10 |
+| peak_error_pct | 0.19 | 0.64 | 0.39 | 0.09 | 0.10 | at most 15 |
+| bandwidth_10db_ghz | 2.87 | 2.63 | 2.71 | 2.71 | 2.91 | at least 1.5 (stretch) |
 
-The fit at the two corners that were also run alone:
+The fit at tt and ss_cold:
 
 | Fit | tt | ss_cold |
 |---|---|---|
-| width, positive / negative (ps) | 187.1 / 199.6 | 204.0 / 194.8 |
-| peak, positive / negative (mV) | 151.5 / 150.5 | 88.8 / 92.0 |
-| delay, positive / negative (ps) | 1049 / 1107 | 1528 / 1609 |
-| charge, positive / negative (pC) | 0.818 / -0.839 | 0.570 / -0.561 |
-| Thevenin resistance (Mohm) | 2.04 | 2.52 |
+| width, positive / negative (ps) | 187.9 / 202.2 | 205.1 / 200.8 |
+| peak, positive / negative (mV) | 151.6 / 149.9 | 88.6 / 92.3 |
+| delay, positive / negative (ps) | 1130 / 1168 | 1630 / 1710 |
+| charge, positive / negative (pC) | 0.825 / -0.841 | 0.574 / -0.572 |
+| Thevenin resistance (Mohm) | 1.79 | 2.21 |
 
 On the transistors a pulse that follows one of the same polarity comes out within 1% of the single pulse, because each shaper's release restores its gate node about a nanosecond after its own pulse, and the clamps hold it there from 10 ns later.
 
@@ -89,11 +89,11 @@ On the transistors a pulse that follows one of the same polarity comes out withi
 
 `tests/faults/shaper_clamp_unstrapped.patch` leaves out the met2 straps from the release and clamp drains to the gate node in the shaper plan that both shapers share, with both schematics changed to match. Neither the release nor the clamp then reaches GP or GN, and between symbols each gate node is held only by its diode. The single pulses that the model is fitted to start from the operating point, while a pulse that follows one of its own polarity starts from wherever the last pulse left its gate node. Any fault without such memory would move the fit and the eight-symbol run together and never fail the model rows. A release left unconnected alone is such a fault once the clamps restore the gate before the next symbol, so it has a planted fault of its own (`release_unconnected`, caught by the tail rows). This one is aimed at model_width.
 
-Under the fault, the faults check of the sign-off run of this revision found model_width missed at every corner (extracted leaves):
+Under the fault, the faults check of the sign-off run of this revision found model_width missed at every corner (whole macro extracted):
 
 | Corner | tt | ss_cold | sf_low | fs_low | ff_hot |
 |---|---|---|---|---|---|
-| width_error_pct | 19.0 | 28.1 | 27.2 | 23.7 | 12.5 |
-| peak_error_pct | 5.7 | 8.8 | 8.3 | 5.1 | 2.6 |
+| width_error_pct | 18.7 | 26.8 | 27.8 | 23.5 | 11.8 |
+| peak_error_pct | 5.7 | 8.5 | 6.8 | 4.7 | 2.8 |
 
-At tt the second positive pulse comes out 249 ps wide against the fitted 206 ps, and the negative pulses that follow another negative one 266 ps against 215 ps.
+At tt the second positive pulse comes out 248 ps wide against the fitted 207 ps, and the negative pulses that follow another negative one 266 ps against 216 ps.

@@ -67,7 +67,7 @@ actl [clk_d rst_d] [fire_d pol_d bias_d hold_d busy_d start_d] ctl
 
 ivlng.so, ivlng.vpi and libvvp.so are found in /usr/local/lib/ngspice without a lib_args entry. The d_cosim output delay and the adc_bridge delays default to 1 ns, so we set them to 1 ps. The dac_bridge outputs take out_high from the logic supply and 100 ps edges, and each one drives a sky130_fd_sc_hd__buf_2 on its own logic supply source.
 
-The rst_n source must start high and fall after about 1 ns, and it must stay low until the clock has had a full low phase. d_cosim passes only changes of a digital input to Icarus, and it starts with every input recorded as 0. A reset that is low from time zero is therefore never delivered, as the note on the reset at time zero describes. Note also that each dac_bridge sits at 0 V at the operating point, so hold reads low until the reset reaches the controller (about 1 ns into the run). START is low at the operating point for the same reason, so OUT begins where the divider holds it, and the start path is on from 25 ns to 65 ns. In the link bench at tt the antenna moves by 4.3 mV when START rises and 3.9 mV when it falls, well below the 37.5 mV of a bit and before the first slot.
+The rst_n source must start high and fall after about 1 ns, and it must stay low until the clock has had a full low phase. d_cosim passes only changes of a digital input to Icarus, and it starts with every input recorded as 0. A reset that is low from time zero is therefore never delivered, as the note on the reset at time zero describes. Note also that each dac_bridge sits at 0 V at the operating point, so hold reads low until the reset reaches the controller (about 1 ns into the run). START is low at the operating point for the same reason, so OUT begins where the divider holds it, and the start path is on from 25 ns to 65 ns. The antenna moves by a few millivolts when START rises and falls (power-up bench: at most 10.1 mV over the whole start), well below the 37.5 mV of a bit and before the first slot.
 
 ## Logic bench
 
@@ -143,12 +143,12 @@ After routing, the script reads 6_final.odb and 6_final.spef in OpenROAD with th
 | Figure | Meaning | Value |
 |---|---|---|
 | route_violations | detailed-route violations plus antenna violations | 0 |
-| slack_slow_ns | worst of setup and hold slack at slow, with the derate | 0.949 (hold; setup 4.277) |
-| slack_fast_ns | the same at fast | 0.291 (hold; setup 7.242) |
-| control_power_uw | total power at 100 MHz, typical library | 183.15 |
-| control_energy_pj | that power over one symbol of 50 ns | 9.158 |
+| slack_slow_ns | worst of setup and hold slack at slow, with the derate | 0.929 (hold; setup 4.465) |
+| slack_fast_ns | the same at fast | 0.285 (hold; setup 7.280) |
+| control_power_uw | total power at 100 MHz, typical library | 189.86 |
+| control_energy_pj | that power over one symbol of 50 ns | 9.493 |
 
-These come from `signoff sim signoff/ustpulse.toml flow --out build/ctrl/flow_run` on this revision, which took 71 s with two cores. The routed block holds 104 cells (22 flip-flops, 27 logic gates, 10 half adders of the start counter, 11 port and hold buffers, 4 clock buffers and 30 taps), 1049 um2 in a core of 2410 um2. The setup path at slow runs from the start counter through its incrementer and the terminal count into start_next, and from there to the D inputs of the other registers.
+These come from the flow bench of the sign-off run of this revision (`signoff run signoff/ustpulse.toml`). The routed block holds 23 flip-flops, 12 of them the start counter, with 10 half adders for its incrementer, in 1055 um2 of cells at 44% utilisation. Its clock tree has 3 clock buffers and 9 delay buffers for hold. The setup path at slow runs from the start counter through its incrementer and the terminal count into start_next, and from there to the D inputs of the other registers.
 
 ### Energy per symbol
 
@@ -164,7 +164,8 @@ The energy comes from `report_power` at the typical library (tt, 25 C, 1.8 V) on
 | cycle[0] | 4 | 0.8 | 0.4 |
 | cycle[1], cycle[2] | 2 | 0.4 | 0.4, 0.2 |
 | start, start_count | 0 | 0 | 0 |
+| start_done | 0 | 0 | 1 |
 
-bit_data toggles on half the bits (activity 0.1), bit_valid and rst_n stay high. The start has ended, so its registers hold still at 0. This is the busiest case, so the figure is an upper bound for any data rate. At 183.2 uW, the flip-flops take 100.8 uW, the gates and port buffers 27.7 uW and the clock tree 54.6 uW, which gives 9.16 pJ per symbol. That is the control's own energy, apart from the macro's 3.14 pJ (positive) and 2.94 pJ (negative) per pulse. Before the start was added it was 5.84 pJ. The 13 start registers never change after the start, but their clock pins are driven on every edge and they more than double the clock tree's sinks (9 to 22), which costs about 3.3 pJ per symbol. A clock gate on the start counter, enabled by start, would recover most of that. With the clock stopped the control draws only leakage (0.6 nW at typical).
+bit_data toggles on half the bits (activity 0.1), bit_valid and rst_n stay high. The start has ended, so its registers hold still, start and start_count at 0 and start_done at 1. This is the busiest case, so the figure is an upper bound for any data rate. Of the 189.9 uW the flip-flops take 105.0 uW, the gates and port buffers 27.2 uW and the clock tree 58.0 uW, which gives 9.49 pJ per symbol. That is the control's own energy, apart from the macro's 3.18 pJ (positive) and 2.98 pJ (negative) per pulse. Before the start was added it was 5.84 pJ. The 14 start registers never change after the start, but their clock pins are driven on every edge, and the clock tree grows with them. A clock gate on the counter was tried and saved less than a tenth, because the tree then balanced the gated branch with delay buffers on the main clock (doc/notes/ctrl-start-counter.md). With the clock stopped the control draws only leakage.
 
-The kit buffers between the logic and the macro's pins are reported apart, from the energy bench at tt, where vlogic feeds only the macro's six sky130_fd_sc_hd__buf_2 (the leaf-by-leaf copy has a supply of its own). Over a pulse's 50 ns slot, less their idle draw, they take 0.127 pJ (positive symbol) and 0.117 pJ (negative symbol), printed as buffer_energy_pos_pj and buffer_energy_neg_pj. In a chip these buffers are the control's output drivers, so their energy goes with the control's figure, not the macro's.
+The kit buffers between the logic and the macro's pins are reported apart, from the energy bench at tt, where vlogic feeds only the macro's seven sky130_fd_sc_hd__buf_2 (the leaf-by-leaf copy has a supply of its own). Over a pulse's 50 ns slot, less their idle draw, the seven buffers (START's among them, extracted from the kit's layout) take 0.259 pJ (positive symbol) and 0.254 pJ (negative symbol), printed as buffer_energy_pos_pj and buffer_energy_neg_pj. Each logic input reaches the former over about 60 um of met4 in the drawn macro, which doubled this figure. In a chip these buffers are the control's output drivers, so their energy goes with the control's figure, not the macro's.

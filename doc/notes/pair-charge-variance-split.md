@@ -53,6 +53,6 @@ The two former paths fell to about half, and the spread is now shared between th
 | Release in, pair recentred with the negative shaper's resistor alone (5.2 um) | 35.3 | not met, worst sample 104 mV at sf_low |
 | NOR3 gates, first driver stages and line_bb buffer doubled | 26.6 | not met, worst sample 98 mV at sf_low before recentring |
 | The same with the PLS_P start trimmed to centre the pair | 26.5 | 101.8 (sf_low) |
-| The macro drawn whole, the divider at 7.2 Mohm and the negative shaper's resistor at 6.5 um (doc/notes/macro-settled-offset-mismatch.md) | 27.7 | 85.9 (fs_low) |
+| The macro drawn whole, the divider at 7.2 Mohm and the negative shaper's resistor at 6.5 um (doc/notes/macro-settled-offset-mismatch.md) | 29.4 | 97.4 (tt) |
 
 The next lever is the NMOS mirror, whose diode has four fingers of 3 x 0.3 um. A larger diode at the same ratio adds gate charge on GN, which the energy and the pair charge would have to absorb.
