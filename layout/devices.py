@@ -244,9 +244,14 @@ def res_high_po(cell, x, y, width, length):
 
     The body between the heads is the drawn length, which is what Magic extracts as l.
     """
+    return poly_resistor(cell, x, y, width, length, "rpm")
+
+
+def poly_resistor(cell, x, y, width, length, implant):
+    """A straight p+ poly resistor under the implant that sets its sheet resistance (rpm or urpm)."""
     poly = rect(cell, "poly", Box(x, y, x + width, y + 2 * RES_HEAD + length))
     rect(cell, "poly_res", Box(x, y + RES_HEAD, x + width, y + RES_HEAD + length))
-    rect(cell, "rpm", poly.grown(0.2))
+    rect(cell, implant, poly.grown(0.2))
     rect(cell, "psdm", poly.grown(0.2))
     rect(cell, "npc", poly.grown(0.095))
 
@@ -295,21 +300,4 @@ def res_xhigh_po(cell, x, y, width, length):
     It is drawn as res_high_po is, with the 2 kohm/sq implant urpm in place of rpm. The two implants exclude
     each other, so a res_xhigh_po must keep its urpm clear of every rpm.
     """
-    poly = rect(cell, "poly", Box(x, y, x + width, y + 2 * RES_HEAD + length))
-    rect(cell, "poly_res", Box(x, y + RES_HEAD, x + width, y + RES_HEAD + length))
-    rect(cell, "urpm", poly.grown(0.2))
-    rect(cell, "psdm", poly.grown(0.2))
-    rect(cell, "npc", poly.grown(0.095))
-
-    slot_width, slot_length = RES_SLOT
-    slots = max(int((width - 0.36 + RES_SLOT_SPACE) / (slot_width + RES_SLOT_SPACE) + 1e-9), 1)
-    span = slots * slot_width + (slots - 1) * RES_SLOT_SPACE
-    first = x + (width - span) / 2
-    heads = []
-    for head_y0, slot_y0 in ((y, y + 0.08), (poly.y1 - RES_HEAD - 0.08, poly.y1 - RES_HEAD)):
-        for index in range(slots):
-            left = first + index * (slot_width + RES_SLOT_SPACE)
-            rect(cell, "licon", Box(left, slot_y0, left + slot_width, slot_y0 + slot_length))
-        li = rect(cell, "li", Box(x, head_y0, x + width, head_y0 + RES_HEAD + 0.08))
-        heads.append(stack(cell, Box(li.x0 + 0.05, li.y0 + 0.03, li.x1 - 0.05, li.y1 - 0.03), "li", "met1"))
-    return heads
+    return poly_resistor(cell, x, y, width, length, "urpm")
