@@ -103,28 +103,26 @@ module logic_tb;
         end
     endtask
 
-    task automatic check_idle(input string when);
+    // fire and bias_en low and hold high, with start, busy and bit_ready as the state has them
+    task automatic check_quiet(input string when, input string state, input logic want_start, input logic want_busy,
+                               input logic want_ready);
         check_known(when);
-        if (start !== 1'b0 || busy !== 1'b0 || fire !== 1'b0 || bias_en !== 1'b0 || hold !== 1'b1 ||
-            bit_ready !== 1'b1)
-            fail($sformatf("%s: outputs not idle (start %b busy %b fire %b bias_en %b hold %b bit_ready %b)",
-                           when, start, busy, fire, bias_en, hold, bit_ready));
+        if (start !== want_start || busy !== want_busy || fire !== 1'b0 || bias_en !== 1'b0 || hold !== 1'b1 ||
+            bit_ready !== want_ready)
+            fail($sformatf("%s: outputs not %s (start %b busy %b fire %b bias_en %b hold %b bit_ready %b)",
+                           when, state, start, busy, fire, bias_en, hold, bit_ready));
+    endtask
+
+    task automatic check_idle(input string when);
+        check_quiet(when, "idle", 1'b0, 1'b0, 1'b1);
     endtask
 
     task automatic check_waiting(input string when);
-        check_known(when);
-        if (start !== 1'b0 || busy !== 1'b1 || fire !== 1'b0 || bias_en !== 1'b0 || hold !== 1'b1 ||
-            bit_ready !== 1'b0)
-            fail($sformatf("%s: outputs not waiting for the start (start %b busy %b fire %b bias_en %b hold %b bit_ready %b)",
-                           when, start, busy, fire, bias_en, hold, bit_ready));
+        check_quiet(when, "waiting for the start", 1'b0, 1'b1, 1'b0);
     endtask
 
     task automatic check_start(input string when);
-        check_known(when);
-        if (start !== 1'b1 || busy !== 1'b1 || fire !== 1'b0 || bias_en !== 1'b0 || hold !== 1'b1 ||
-            bit_ready !== 1'b0)
-            fail($sformatf("%s: outputs not in the start (start %b busy %b fire %b bias_en %b hold %b bit_ready %b)",
-                           when, start, busy, fire, bias_en, hold, bit_ready));
+        check_quiet(when, "in the start", 1'b1, 1'b1, 1'b0);
     endtask
 
     always @(negedge clk_free)

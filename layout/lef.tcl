@@ -1,4 +1,4 @@
-# Magic: the abstract view of a drawn cell from its GDS.
+# Magic: the abstract view of ustpulse_tx from its GDS, with the macro's pins.
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lef.tcl GDS CELL LEF
 set arguments [lrange $argv end-2 end]
 lassign $arguments gds cell lef

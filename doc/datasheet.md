@@ -220,7 +220,7 @@ The largest excursion comes at the START edge, when about 180 uA steps into the 
 
 The macro has no feedback amplifier and no self-biased block, so no loop stability row applies. Every node of the pulse path is driven to a rail between symbols, and the only bias, the delay-line current from IBIAS, is switched on for 20 ns around each symbol. Every bench of the macro gates the bias the way the timing control does, so each of them shows the bias waking once per symbol.
 
-In the pulse bench the IBIAS line, with its 50 fF of wiring, sits at VDD while BIAS_EN is low. When BIAS_EN rises the diode's footer closes and the line falls to its operating point (1.05 V at tt, 1.00 to 1.10 V over the corners). With the wiring it stays within 5 mV of its level at the FIRE edge from 7.4 to 7.9 ns after the BIAS_EN edge, at every corner and for both symbols, so the width is set on a line that has settled about 2 ns before FIRE falls. Every simulated pulse includes the wiring and this wake. When BIAS_EN falls the footer opens and the weak pull-up lifts the line and its wiring back to VDD within the symbol (to 0.1 V of VDD in 5.7 ns at tt), and that recharge is part of the energy rows.
+In the pulse bench the IBIAS line, with its 50 fF of wiring, sits at VDD while BIAS_EN is low. When BIAS_EN rises the diode's footer closes and the line falls to its operating point (1.05 V at tt, 1.00 to 1.10 V over the corners). With the wiring it stays within 5 mV of its level at the FIRE edge from 8.0 to 8.4 ns after the BIAS_EN edge, at every corner and for both symbols, so the width is set on a line that has settled about 1.6 ns before FIRE falls 10 ns after BIAS_EN. Every simulated pulse includes the wiring and this wake. When BIAS_EN falls the footer opens and the weak pull-up lifts the line and its wiring back to within 0.1 V of VDD in 2.7 to 3.5 ns, and that recharge is part of the energy rows. These times are read from the sign-off run's bias.txt of the pulse bench at code 1 (whole macro extracted), from the half-supply crossings of BIAS_EN and FIRE at the macro's pins.
 
 ![Gated bias waking for each symbol](plots/bias_waking.png)
 
