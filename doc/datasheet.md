@@ -149,7 +149,7 @@ The stretch rows ask for 2 pJ per pulse. The former and the gated bias alone tak
 
 ## Coupling charge
 
-OUT is held at mid-rail only by the divider, whose Thevenin resistance works against the 1 nF coupling capacitor. Each pulse moves about 0.55 to 1.13 pC through the capacitor, depending on the corner, and the divider returns it over milliseconds. The figures below are calculated from the pulse run's printed charges (charge_pos_pc, charge_neg_pc) and Thevenin resistance (divider_thevenin_mohm). The milliseconds involved are beyond any transistor run, so none of them is simulated as such.
+OUT is held at mid-rail only by the divider, whose Thevenin resistance works against the 1 nF coupling capacitor. Each pulse moves about 0.56 to 1.14 pC through the capacitor, depending on the corner, and the divider returns it over milliseconds. The figures below are calculated from the sign-off run's pulse bench (whole macro extracted), from its printed charges (charge_pos_pc, charge_neg_pc) and Thevenin resistance (divider_thevenin_mohm). The milliseconds involved are beyond any transistor run, so none of them is simulated as such.
 
 | Corner | Thevenin resistance (Mohm) | Time constant (ms) | OUT within 5% of VDD/2 through the divider alone (ms) | Pulse charge +/- (pC) | Pair charge (pC) | Settled offset at 1 Mpulse/s (mV) | Highest rate (Mpulse/s) | Running imbalance at 1 Mpulse/s (%) |
 |---|---|---|---|---|---|---|---|---|
