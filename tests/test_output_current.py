@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-BENCH = pathlib.Path(__file__).resolve().parents[1] / "benches" / "tx_output.sp"
+BENCH = pathlib.Path(__file__).resolve().parents[1] / "benches" / "output_current.inc"
 
 
 def control_block():
@@ -16,7 +16,7 @@ def control_block():
 def run(tmp_path, circuit):
     """The bench's measurement on a stand-in circuit: figures by name, and the error lines."""
     deck = tmp_path / "deck.sp"
-    deck.write_text("* stand-in for the tx_output bench\n" + circuit + "\n" + control_block() + "\n.end\n")
+    deck.write_text("* stand-in for the output_current benches\n" + circuit + "\n" + control_block() + "\n.end\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     log = result.stdout + result.stderr
     figures = {name: float(value) for name, value in re.findall(r"^(peak_current_\w+_ma) = (\S+)", log, re.M)}
